@@ -29,8 +29,8 @@ Xref vdd1 vss en_ref en_ref_b ip_dac ip_rep ip_amp ip_sink in_amp ref_beta
 
 * mirror DAC
 Xbias vdd1 vss cath ip_dac en_ref en_ref_b en_reg en_reg_b b0 b1 b2 b3 b4 b0_b b1_b b2_b b3_b b4_b
-+ g gref dref d0 d1 d2 d3 d4 icopy_a icopy_b dac_bias
-Xarray g gref dref d0 d1 d2 d3 d4 vss dac_array
++ g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 icopy_a icopy_b dac_bias
+Xarray g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 vss dac_array
 
 * replica
 Xrep vdd2 vss ip_rep en_ref en_ref_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b

@@ -1,6 +1,6 @@
 * dac_bias: reference branch, wide-swing cascode bias, gate filters, switched bit cascodes (vdd1)
 .subckt dac_bias vdd1 vss cath ip_dac en en_b filt filt_b b0 b1 b2 b3 b4 b0_b b1_b b2_b b3_b b4_b
-+ g gref dref d0 d1 d2 d3 d4 icopy_a icopy_b
++ g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 icopy_a icopy_b
 
 * reference branch, 1:5 of a unit
 XMrc gref vcas dref vss sg13_hv_nmos w=24.0u l=0.5u ng=2  ; two cascode fingers for 100 uA
@@ -31,9 +31,7 @@ XTn0 vcasf b0 cg0 vss sg13_hv_nmos w=2u l=0.5u
 XTp0 vcasf b0_b cg0 vdd1 sg13_hv_pmos w=4u l=0.5u
 XTd0 cg0 b0_b vss vss sg13_hv_nmos w=1u l=0.5u
 XC0 cath cg0 d0 vss sg13_hv_nmos w=120u l=0.5u ng=10 m=1  ; 0.2 V overdrive at 0.5 mA
-XKa0 ka0 g vss vss sg13_hv_nmos w=2.6u l=3.3u m=1  ; 1/200 of a unit, clear of narrow-width shift
-XKac0 icopy_a cg0 ka0 vss sg13_hv_nmos w=4u l=1u m=1
-XKb0 kb0 g vss vss sg13_hv_nmos w=2.6u l=3.3u m=1
+XKac0 icopy_a cg0 ka0 vss sg13_hv_nmos w=4u l=1u m=1  ; copy cascodes, copies in the array
 XKbc0 icopy_b cg0 kb0 vss sg13_hv_nmos w=4u l=1u m=1
 
 * group 1, 2 units
@@ -41,9 +39,7 @@ XTn1 vcasf b1 cg1 vss sg13_hv_nmos w=2u l=0.5u
 XTp1 vcasf b1_b cg1 vdd1 sg13_hv_pmos w=4u l=0.5u
 XTd1 cg1 b1_b vss vss sg13_hv_nmos w=1u l=0.5u
 XC1 cath cg1 d1 vss sg13_hv_nmos w=120u l=0.5u ng=10 m=2
-XKa1 ka1 g vss vss sg13_hv_nmos w=2.6u l=3.3u m=2
 XKac1 icopy_a cg1 ka1 vss sg13_hv_nmos w=4u l=1u m=2
-XKb1 kb1 g vss vss sg13_hv_nmos w=2.6u l=3.3u m=2
 XKbc1 icopy_b cg1 kb1 vss sg13_hv_nmos w=4u l=1u m=2
 
 * group 2, 4 units
@@ -51,9 +47,7 @@ XTn2 vcasf b2 cg2 vss sg13_hv_nmos w=2u l=0.5u
 XTp2 vcasf b2_b cg2 vdd1 sg13_hv_pmos w=4u l=0.5u
 XTd2 cg2 b2_b vss vss sg13_hv_nmos w=1u l=0.5u
 XC2 cath cg2 d2 vss sg13_hv_nmos w=120u l=0.5u ng=10 m=4
-XKa2 ka2 g vss vss sg13_hv_nmos w=2.6u l=3.3u m=4
 XKac2 icopy_a cg2 ka2 vss sg13_hv_nmos w=4u l=1u m=4
-XKb2 kb2 g vss vss sg13_hv_nmos w=2.6u l=3.3u m=4
 XKbc2 icopy_b cg2 kb2 vss sg13_hv_nmos w=4u l=1u m=4
 
 * group 3, 8 units
@@ -61,9 +55,7 @@ XTn3 vcasf b3 cg3 vss sg13_hv_nmos w=2u l=0.5u
 XTp3 vcasf b3_b cg3 vdd1 sg13_hv_pmos w=4u l=0.5u
 XTd3 cg3 b3_b vss vss sg13_hv_nmos w=1u l=0.5u
 XC3 cath cg3 d3 vss sg13_hv_nmos w=120u l=0.5u ng=10 m=8
-XKa3 ka3 g vss vss sg13_hv_nmos w=2.6u l=3.3u m=8
 XKac3 icopy_a cg3 ka3 vss sg13_hv_nmos w=4u l=1u m=8
-XKb3 kb3 g vss vss sg13_hv_nmos w=2.6u l=3.3u m=8
 XKbc3 icopy_b cg3 kb3 vss sg13_hv_nmos w=4u l=1u m=8
 
 * group 4, 16 units
@@ -71,9 +63,7 @@ XTn4 vcasf b4 cg4 vss sg13_hv_nmos w=2u l=0.5u
 XTp4 vcasf b4_b cg4 vdd1 sg13_hv_pmos w=4u l=0.5u
 XTd4 cg4 b4_b vss vss sg13_hv_nmos w=1u l=0.5u
 XC4 cath cg4 d4 vss sg13_hv_nmos w=120u l=0.5u ng=10 m=16
-XKa4 ka4 g vss vss sg13_hv_nmos w=2.6u l=3.3u m=16
 XKac4 icopy_a cg4 ka4 vss sg13_hv_nmos w=4u l=1u m=16
-XKb4 kb4 g vss vss sg13_hv_nmos w=2.6u l=3.3u m=16
 XKbc4 icopy_b cg4 kb4 vss sg13_hv_nmos w=4u l=1u m=16
 
 * power-down clamps
