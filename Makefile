@@ -7,20 +7,22 @@ PYTHON ?= python3
 
 SIM_AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: all sim test pytest signoff plots cross layout pex model-fit sweep-rejection clean
+.PHONY: all sim test pytest signoff plots model-fit sweep-rejection clean
 
-all: seq
+all: seq layout
 
 include mk/seq.mk
+include mk/layout.mk
+include mk/crossings.mk
 
-sim: seq
+sim: seq layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIM_AT)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the verdict decides, the pending list is printed
-signoff: seq
+signoff: seq layout
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -34,19 +36,13 @@ test: seq pytest signoff
 # the plots in doc/img, from the typical corner
 PLOT_RUNS := build/signoff/clibias.sim.vdd2+psrr/spec
 WAKE_RUNS := build/signoff/clibias.sim.wake/spec/wake
-plots: seq
+plots: seq layout
 	signoff sim $(CONFIG) vdd2 psrr --corner tt --samples 0
 	signoff sim $(CONFIG) wake --corner tt --at code=4,24
 	$(PYTHON) tools/plot_curves.py --vdd2 $(PLOT_RUNS)/vdd2/tt --psrr $(PLOT_RUNS)/psrr/tt \
 	  --wake "2 mA=$(WAKE_RUNS)/tt_code_4.0" "12 mA=$(WAKE_RUNS)/tt_code_24.0"
 
-# supplies crossed beyond the locked corners: ss at 85 C, Vdd1 2.375 V, Vdd2 2.7 V
-# (the vdd2 bench sweeps Vdd2 over the whole range itself)
-cross: seq
-	signoff sim $(CONFIG) vdd2 --corner ss_cold --samples 0 --at temp=85
-	signoff sim $(CONFIG) psrr loop --corner ss_cold --samples 0 --at temp=85 --at vdd2=2.7
-
-layout pex model-fit sweep-rejection:
+model-fit sweep-rejection:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -74,11 +74,10 @@ set worst57 = 200
 foreach c 4 14 24
   alterparam code = $c
   reset
-  dc Vc 0.57 1.7 0.09
+  dc Vc 0.57 1.7 0.01
   let idac = -i(Vc)
   let n = length(idac) - 1
   let ihi = idac[n]
-  let i066 = idac[1]
   let i057 = idac[0]
   meas dc i066m find idac at=0.66
   let sat = 100 * i066m / ihi

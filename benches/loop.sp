@@ -26,7 +26,7 @@ foreach knee 1.0 1.3
     alterparam vlr = 60
   end
   alterparam vknee = $knee
-  foreach c 4 24
+  foreach c 4 14 24
     alterparam code = $c
     reset
     alter Vprobe acmag = 1

@@ -17,7 +17,7 @@ Xdut vdd1 vdd2 vddl 0 cath clk rst_n pd code0 code1 code2 code3 code4
 
 * settled means within 1% of the mean over the last 0.3 us
 .control
-save i(Vil) v(xdut.vz) v(vdd2) v(xdut.xcore.xrep.low) v(ready)
+save i(Vil) v(xdut.vz) v(xdut.xcore.xrep.top) v(xdut.xcore.xrep.low) v(ready)
 tran 2n 5u
 meas tran ifinal avg i(Vil) from = 4.7u to = 5u
 meas tran vzfinal avg v(xdut.vz) from = 4.7u to = 5u
@@ -30,7 +30,7 @@ if tvz > ti
   let tw = tvz
 end
 let t_wake = (tw - tpd_s) * 1e6
-let vce = v(vdd2) - v(xdut.xcore.xrep.low)
+let vce = v(xdut.xcore.xrep.top) - v(xdut.xcore.xrep.low)
 wrdata wake.txt i(Vil) v(xdut.vz) v(ready)
 meas tran vce_max max vce
 echo "ilaser final $&ifinal A, vz final $&vzfinal V, current settled $&ti s, vz settled $&tvz s"

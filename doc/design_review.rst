@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan. Each finding below was a concrete failing case, worked by hand from the kit's figures; the
-plan was changed for each. A second reading of the plan added cases S1 and S2. The last column
-names the bench or run that covers the finding and says whether it covers it now or only once the
-corner work is done.
+plan was changed for each. A second reading of the plan added cases S1 and S2. After the first
+circuit, the stray-current budget, the allowed conditions and the drawn array were planned again
+and reviewed with the netlists, from schematic runs of the first circuit at seven crossings of the
+corners (R10 to R14). The last column names the bench, row or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +23,8 @@ corner work is done.
      - breaks vz_offset, pm_reg, main, wake
      - vz drives the non-inverting input, vrep the inverting one
      - loop bench (it reports no margin for a loop whose gain starts near 180 degrees at 1 Hz)
-       and offset bench, every corner. The planted fault that swaps the inputs is not built
-       yet (signoff/pending).
+       and offset bench, every corner, and the planted fault erramp_swapped_inputs, which swaps
+       the input pair's gates and must fail row pm_reg in every sign-off run
    * - R2
      - A replica of 1.000 to 1.315 V cannot null a 1.3 V knee at 12 mA; M0 then sources 3.35 mA
        through Rt and the quiescent current reads 5.2 mA.
@@ -86,5 +87,42 @@ corner work is done.
      - project rows pm_reg_cross, psrr_vdd1_cross and ilaser_vdd2_cross (85 C and Vdd2 2.7 V at
        each process corner; ``make cross`` runs the ss case alone). The case itself holds: at
        code 4 the margin is 80 deg and rejection -34.0 dB (CI run of commit 178281b,
-       schematic). The same corner fails at code 24 with the 1.0 V knee, where the stray
-       current exceeds the sink and the loop opens; that row is listed in signoff/pending.
+       schematic). The same corner failed at code 24 with the 1.0 V knee in the first circuit,
+       where the stray current exceeded the sink and the loop opened (R10).
+   * - R10
+     - At ss, 85 C, Vdd1 2.375 V, Vdd2 2.7 V, wcs passives and code 24, the 0.85 mA into Vz was the
+       sink's own current with M0 off. The replica error was about 77 mV (1.1 mA), so a sink sized
+       to 0.85 + 0.2 mA would leave M0 at 0 mA again.
+     - breaks pm_reg_cross
+     - the replica error is measured directly and the sink is sized from it
+     - stray bench (sink current less the stray current from V(vdd2) - V(vrep) against the
+       laser's forward voltage at the DAC current), rows sink_margin, sink_margin_cross and
+       sink_margin_mismatch; loop bench at codes 4, 14 and 24, rows pm_reg and pm_reg_cross
+   * - R11
+     - The stray budget converted millivolts through 50 ohm, but the stray closes through Rt and
+       the laser's 20 ohm (70.5 ohm). A sink sized from 50 ohm puts i_q at 2.2 to 2.5 mA.
+     - threatens i_q
+     - budget kept in millivolts at 14 uA/mV, Iq row carries the real sink
+     - stray bench divides the error by Rt at the corner plus 20 ohm plus the laser's dynamic
+       resistance; iq bench at tt (row i_q)
+   * - R12
+     - A Vbe multiplier's tempco is proportional to its set voltage, so it cannot follow -2 mV/K
+       from 1.000 to 1.315 V (16 mV at 85 C), and forcing it at 1.0 V puts the high knee at
+       -2.63 mV/K with 1.45 V of npn Vce.
+     - threatens pm_reg_cross, npn_vce
+     - a fixed multiplier at -2.0 mV/K in series with temperature-flat knee steps
+     - vdd2 and stray benches at -20 and 85 C with knee codes 0 and 60 (rows
+       ilaser_vdd2_cross, sink_margin_cross); npn_vce from the wake bench
+   * - R13
+     - A 1/200 copy at the units' 0.6 um length is 0.6 um wide, and its mismatch (3 sigma 7% at
+       code 24) moves the replica by 17 mV, which no row saw.
+     - threatens pm_reg and the stray budget on silicon
+     - copies built from series stacks of ten unit-length segments, placed inside the drawn array
+     - row sink_margin_mismatch: stray bench with 30 mismatch samples at the worst crossing
+   * - R14
+     - The array's source bar sits inside every unit's gate-source loop (1 mV costs 1%), and a
+       capacitance-only extraction shows none of it.
+     - threatens the stray budget and the absolute laser current
+     - bars fed at both ends on Metal1 and Metal2, the reference's source on its own line to the
+       tap point, copies inside the array
+     - the bar's worked drop at code 24 in the datasheet (section Layout), read at review

@@ -40,11 +40,12 @@ Xrep vdd2 vss ip_rep en_ref en_ref_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b 
 Xamp vdd1 vdd2 vss vzs vrep gate ip_amp in_amp en_reg en_reg_b en_ref en_ref_b erramp
 Xdrv vdd1 vss gate vz cath ip_sink en_reg en_reg_b en_ref en_ref_b vzdrive
 
-* estimated wire loads: 300 um to the pad, 150 um of mirror gate, 100 um elsewhere
+* estimated wire loads: 300 um to the pad, 50 um from dac_bias to the array, 100 um elsewhere
+* The drawn array brings its own gate wiring in its extraction.
 Xw_cath cath vss cparasitic c=60f
 Xw_vz vz vss cparasitic c=25f
 Xw_vzs vzs vss cparasitic c=20f
-Xw_g g vss cparasitic c=30f
+Xw_g g vss cparasitic c=10f
 Xw_gate gate vss cparasitic c=20f
 Xw_vrep vrep vss cparasitic c=20f
 Xw_ipdac ip_dac vss cparasitic c=20f

@@ -141,11 +141,46 @@ XKB4_7 kb4_7 g kb4_8 vss sg13_hv_nmos w=89.6u l=0.6u ng=16
 XKB4_8 kb4_8 g kb4_9 vss sg13_hv_nmos w=89.6u l=0.6u ng=16
 XKB4_9 kb4_9 g vss vss sg13_hv_nmos w=89.6u l=0.6u ng=16
 
-* dummies, every terminal on vss
+* dummies, every terminal on vss: the ring of unit cells, the reference cell's outer
+* fingers and the strand under each group 0 copy
 XDUM0 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
 XDUM1 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
 XDUM2 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
 XDUM3 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
-XDUMR0 vss vss vss vss sg13_hv_nmos w=12u l=0.6u ng=1
-XDUMR1 vss vss vss vss sg13_hv_nmos w=12u l=0.6u ng=1
+XDUM4 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM5 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM6 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM7 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM8 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM9 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM10 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM11 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM12 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM13 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM14 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM15 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM16 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM17 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM18 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM19 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM20 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM21 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM22 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM23 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM24 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM25 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM26 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM27 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM28 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM29 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM30 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM31 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM32 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM33 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM34 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUM35 vss vss vss vss sg13_hv_nmos w=120u l=0.6u ng=10
+XDUMR0 vss vss vss vss sg13_hv_nmos w=48u l=0.6u ng=4
+XDUMR1 vss vss vss vss sg13_hv_nmos w=48u l=0.6u ng=4
+XDUMK0 vss vss vss vss sg13_hv_nmos w=56u l=0.6u ng=10
+XDUMK1 vss vss vss vss sg13_hv_nmos w=56u l=0.6u ng=10
 .ends dac_array

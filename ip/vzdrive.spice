@@ -18,7 +18,8 @@ Xcg3 gate vdd1 cap_cmim w=73u l=73u
 Xcg4 gate vdd1 cap_cmim w=73u l=73u
 
 * class-A sink, 100 x 10 uA, 0.2 V overdrive for 0.57 V at vz
-Xnd ip_sink ip_sink vss vss sg13_hv_nmos w=4u l=1u
+Xnd ip_sink ip_sink nds vss sg13_hv_nmos w=4u l=1u
+Xndsw nds bias vss vss sg13_hv_nmos w=0.9u l=0.45u  ; 1/100 of the sink switch, so the sink is 100 x ip_sink
 Xns vz sg src vss sg13_hv_nmos w=4u l=1u m=100
 Xnoff ip_sink bias_b vss vss sg13_hv_nmos w=1u l=0.45u
 Xsoff sg bias_b vss vss sg13_hv_nmos w=1u l=0.45u

@@ -17,7 +17,13 @@ $(SEQ_DIR)/seq.spice: $(SEQ_DIR)/seq.v tools/vlog2spice.py
 	python3 tools/vlog2spice.py $< $(SEQ_SPICE) --liberty $(SEQ_LIBERTY) -o $@
 
 # gate-level model for d_cosim, on the kit's cell models
-SEQ_CELLS_V := $(SEQ_CELLS)/verilog/sg13g2_stdcell.v $(SEQ_CELLS)/verilog/sg13g2_udp.v
+# Icarus parses specify blocks even under -gno-specify and prints a "sorry" for each ifnone
+# edge path of the kit's models, so we compile a copy without them. The copy keeps the
+# timing checks' delayed nets as plain links, which the flip-flops read.
+SEQ_MODELS := $(SEQ_DIR)/cells/sg13g2_stdcell.v
 
-$(SEQ_DIR)/seq.vvp: $(SEQ_DIR)/seq.v
-	iverilog -g2012 -gno-specify -s seq -o $@ $(SEQ_CELLS_V) $<
+$(SEQ_MODELS): $(SEQ_CELLS)/verilog/sg13g2_stdcell.v tools/strip_specify.py
+	python3 tools/strip_specify.py $< -o $@
+
+$(SEQ_DIR)/seq.vvp: $(SEQ_DIR)/seq.v $(SEQ_MODELS)
+	iverilog -g2012 -s seq -o $@ $(SEQ_MODELS) $(SEQ_CELLS)/verilog/sg13g2_udp.v $<

@@ -1,0 +1,59 @@
+clibias stray: class-A sink margin over the stray current that the replica's error drives into Vz
+.include $ROOT/ip/clibias_core.spice
+.include $ROOT/benches/lib/laser.spice
+.include $ROOT/benches/lib/core_drive.spice
+.param code = 4 vlr = 0 vknee = 1.0
+.options reltol = 1e-4
+
+V1 vdd1 0 {vdd}
+V2 vdd2 0 {vdd2}
+VL vddl 0 {vddl}
+Vil vdd2 an 0
+Xlaser an cath laser vknee = {vknee}
+Xcore vdd1 vdd2 vddl 0 cath vz vz en_ref_l en_mir_l en_reg_l
++ b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_core
+
+* Rt's value at this corner, from a resistor drawn as vzdrive's
+Irt 0 rtp 1m
+Xrtp rtp 0 0 rppd w=20u l=3.6u
+
+* thermal voltage and knee at the bench temperature, for the laser's forward voltage
+* The DAC current is the laser's less the stray current, which is the sink's less M0's.
+Bvt vtn 0 V = 8.617e-5 * (temper + 273.15)
+Bvk vkn 0 V = vknee - 2m * (temper - 27)
+
+.control
+set worst = 1000
+foreach knee 1.0 1.3
+  if $knee = 1.0
+    alterparam vlr = 0
+  else
+    alterparam vlr = 60
+  end
+  alterparam vknee = $knee
+  foreach c 4 14 24
+    alterparam code = $c
+    reset
+    op
+    let isink = @n.xcore.xdrv.xns.nsg13_hv_nmos[ids]
+    let im0 = @n.xcore.xdrv.xm0.nsg13_hv_pmos[ids]
+    let idac = i(Vil) - isink + im0
+    let rt = v(rtp) / 1m
+    let vt = v(vtn)
+    let vf = v(vkn) + 0.2 * vt * ln(idac / 6m) + 20 * idac
+    let err = v(vdd2) - v(xcore.vrep) - vf
+    let stray = err / (rt + 20 + 0.2 * vt / idac)
+    let margin = 1000 * (isink - stray)
+    let errmv = 1000 * err
+    let sinkma = 1000 * isink
+    let m0ma = 1000 * im0
+    let strayma = 1000 * stray
+    echo "vknee $knee code $c: replica error $&errmv mV, stray $&strayma mA, sink $&sinkma mA, M0 $&m0ma mA, margin $&margin mA"
+    if margin < $worst
+      set worst = $&margin
+    end
+  end
+end
+echo "sink_margin_ma = $worst"
+.endc
+.end

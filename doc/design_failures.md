@@ -72,22 +72,57 @@ run says so.
   and the laser current peaks 12.7% (tt) and 17.8% (ff_hot) above its final value before it
   settles within the wake-up limit. Not fixed.
 - **Loop open at a crossed corner.** At ss, 85 C, Vdd1 2.375 V and Vdd2 2.7 V with the 1.0 V knee
-  at code 24, 0.85 mA flows from the cathode into Vz: R_ir, which stands for the laser's fixed
-  20 ohm, is 10% high with worst-case resistors, and the replica's tempco (about -2.2 mV/K) adds at
-  85 C. The class-A sink (about 0.85 mA there) cannot take it, M0 cuts off and the loop bench finds
-  no crossover (row pm_reg_cross). An operating point there shows the replica's Vlr 59 mV above
-  the laser's voltage (+11, +33 and +59 mV at ss and -20, 27 and 85 C; -57 to -18 mV at ff), so
-  the error is mostly process spread of R_ir and the npn, with the tempco on top. A larger sink
-  alone would need about 1.6 mA at tt and put the quiescent current near 2.1 mA.
+  at code 24, the first circuit let 0.85 mA flow from the cathode into Vz. That was the class-A
+  sink's own current with M0 cut off, so the loop bench found no crossover (row pm_reg_cross).
+  Worked from the two regulated codes, the replica sat about 77 mV above the laser there. Three
+  parts made it up: R_ir is an absolute rppd value (10 to 11% high at wcs and 85 C), the npn's
+  Vbe spread, and the multiplier's tempco, which is proportional to its set voltage (about
+  -1.7 mV/K at knee code 0 against the laser's -2 mV/K). The single 2.6 by 3.3 um copy devices
+  also ran up to 1.5% high.
   First attempt: a boost that compares a 1/30 copy of M0 with 10 uA and mirrors the shortfall
   80 times into extra sink at Vz. It restored 58.5 deg and -32.5 dB at the crossed corner and
   kept every locked figure it was run on, but wake-up at ss_cold, code 24 rose to 2.13 us (2.70 us
-  with the boost's filter clamped while disabled), so it was not taken. Open, listed in
-  signoff/pending.
+  with the boost's filter clamped while disabled), so it was not taken.
+  Second attempt, taken: the replica error was attacked at its sources. The copies became series
+  stacks of unit-length segments inside the array, which run 0 to 3.4% under the units (so the
+  replica errs below the laser, where M0 covers it). The knee code became temperature-flat steps
+  in series with a fixed multiplier set to -2.0 mV/K. The sink's bias diode gained a copy of the
+  sink's source switch, which had cost 12% of its current. The stray bench then gives a sink margin
+  of 0.67 mA at the failing crossing and 0.59 mA at ss_cold (development runs of the stray bench,
+  schematic).
+- **Copy devices 6% high at 6 um fingers.** Ten series segments with 6 um fingers carried 6% more
+  than 1/200 of a unit, from the narrow-width shift. 5.6 um fingers bring the copies within 0 to
+  3.4% under the units in the dac bench (tt 98.1%, ss_cold 99.97%, ff_hot 96.6%).
+- **Knee steps followed Vdd2.** With the whole multiplier bias flowing through the knee steps, the
+  bias sink's output conductance moved the high knee by 3.7 mV over the Vdd2 range (tt, a scratch
+  deck of the replica with the reference). A self-biased cascode on the sink brought it to 0.1 mV.
+  The bypass switches' on resistance also follows Vdd2 (0.8 mV at knee code 0 with 400 um
+  switches), so they are 800 um wide (0.4 mV) and each segment is 10 ohm longer than its share.
+- **Multiplier tempco -1.75 mV/K.** At Nx = 10 and about 50 uA the fixed multiplier fell 1.75 mV/K
+  at 1.0 V. Four such transistors in parallel lower the current density and the Vbe, which brings
+  the multiplier to -1.93 mV/K at tt (-20 to 85 C).
+
+- **Rejection -28.9 dB with the knee steps.** The knee steps turn the reference's ripple on the
+  replica's bias into vrep ripple in proportion, so the 1.3 V knee at code 4 fell to -29.6 dB at
+  1 MHz (psrr bench, tt, schematic) and -28.9 dB at ff_hot. A filter four times longer in R and
+  twice in C brought -34 to -35.8 dB but wake-up at ss_cold, code 4 rose to 3.9 us (2.6 us at
+  code 24), because 10 uA no longer charged the larger capacitor before the regulator was
+  enabled. Four times the resistance with the old capacitor gives -33.5 dB worst and 1.61 us
+  (development runs of the psrr and wake benches on copies of the tree, schematic with the
+  extracted array).
+- **Operating point failed in the whole-circuit benches.** With the copies as series stacks, about
+  a hundred inner nodes float in power-down, and the operating point failed outright (gmin and
+  source stepping, then the transient fallback). The sign-off options add a 1 Tohm shunt on every
+  node (rshunt), which lets it converge and adds a few nA in all.
 
 ## Logic interface
 
 - **lgood drew 0.41 uA at ff_hot** with four 10 um pull-ups in series; six bring it to 0.27 uA.
+- **Icarus warnings from the cell models.** Icarus parses the kit's specify blocks even under
+  -gno-specify and printed 68 'sorry' lines about ifnone edge paths. The co-simulation build now
+  compiles a copy of the cell models without them (tools/strip_specify.py), keeping the timing
+  checks' delayed nets as plain links; the wake bench at tt, code 24 gives the same t_wake with
+  either build.
 - **Transistor-level sequencer too slow.** 3 us of the sequencer alone took 4.5 CPU-minutes with a
   1 ns step and 19 minutes with 50 ps. The whole-circuit benches run the same synthesised netlist
   through d_cosim in Icarus.
