@@ -9,20 +9,20 @@ SIM_AT := $(if $(TEMP),--at temp=$(TEMP),)
 
 .PHONY: all sim test pytest signoff plots model-fit sweep-rejection clean
 
-all: seq layout
+all: seq pex
 
 include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
 
-sim: seq layout
+sim: seq pex
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIM_AT)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the verdict decides, the pending list is printed
-signoff: seq layout
+signoff: seq pex
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -36,7 +36,7 @@ test: seq pytest signoff
 # the plots in doc/img, from the typical corner
 PLOT_RUNS := build/signoff/clibias.sim.vdd2+psrr/spec
 WAKE_RUNS := build/signoff/clibias.sim.wake/spec/wake
-plots: seq layout
+plots: seq pex
 	signoff sim $(CONFIG) vdd2 psrr --corner tt --samples 0
 	signoff sim $(CONFIG) wake --corner tt --at code=4,24
 	$(PYTHON) tools/plot_curves.py --vdd2 $(PLOT_RUNS)/vdd2/tt --psrr $(PLOT_RUNS)/psrr/tt \

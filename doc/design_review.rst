@@ -123,6 +123,9 @@ corners (R10 to R14). The last column names the bench, row or run that covers ea
      - The array's source bar sits inside every unit's gate-source loop (1 mV costs 1%), and a
        capacitance-only extraction shows none of it.
      - threatens the stray budget and the absolute laser current
-     - bars fed at both ends on Metal1 and Metal2, the reference's source on its own line to the
-       tap point, copies inside the array
-     - the bar's worked drop at code 24 in the datasheet (section Layout), read at review
+     - bars fed at both ends on Metal1 and Metal2, a Metal5 and TopMetal1 collector down the
+       middle of the array with via stacks to every bar, the tap point at the reference device
+       with its source on its own line to it, copies inside the array
+     - the worked drop at code 24 in the datasheet (section Layout): 0.55 mV worst from the tap
+       point to a unit's source, against 1 mV. It is worked by hand from the drawn geometry and
+       the kit's sheet resistances, because the sign-off extraction is capacitance only

@@ -31,10 +31,13 @@ set vss_right {95.0 101.0}
 set spine_x0 103.0
 set spine_gap 0.6
 
+# Return collector over the middle columns, under the 30 um slit limit
+set return_x {26.5 50.5}
+
 proc snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
 # Vias get their metals 0.06 um larger on every side, which covers the endcap rules.
-array set via_metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}}
+array set via_metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} via4 {m4 m5} via5 {m5 m6}}
 
 proc rect {layer x1 y1 x2 y2} {
     if {[info exists ::via_metals($layer)]} {
@@ -181,16 +184,28 @@ proc ref_cell {col row} {
     rect m1 [expr {$x + 1.19}] [expr {$y + $::bar_hi}] [expr {$x + 4.69}] [expr {$y - 6.14}]
     foreach j {0 1 2 3 7 8 9 10} { sink [contact_x $col $j] $row }
 
-    # The reference's own source line runs on Metal3 over the bar to the tap point on the
-    # left spine, so the units' bar drop does not reach its source.
+    # The reference's own source line leaves on a Metal3 pad over the bar and climbs to the
+    # tap point on the return collector (see tap_stack), so the units' bar drop does not
+    # reach its source.
     foreach j {4 6} {
         set cx [contact_x $col $j]
         rect m2 [expr {$cx - 0.15}] [expr {$y - 6.65}] [expr {$cx + 0.15}] [expr {$y - 5.7}]
         rect via2 [expr {$cx - 0.15}] [expr {$y - 6.65}] [expr {$cx + 0.15}] [expr {$y - 6.35}]
     }
     rect m3 [expr {$x - 1.13}] [expr {$y - 9.0}] [expr {$x + 1.13}] [expr {$y - 6.35}]
-    rect m3 [lindex $::vss_left 0] [expr {$y - 9.0}] $x [expr {$y - 8.0}]
-    rect via2 [expr {[lindex $::vss_left 0] + 0.5}] [expr {$y - 9.0}] [expr {[lindex $::vss_left 1] - 0.5}] [expr {$y - 8.0}]
+}
+
+# Tap point: the reference's source line climbs from its Metal3 pad to TopMetal1 through a
+# hole in the collector's Metal5, 1 um clear of it for the wide-metal spacing, so that it
+# joins the return only there.
+proc tap_box {col row} {
+    set x [xc $col]
+    set y [yc $row]
+    return [list [expr {$x - 0.9}] [expr {$y - 8.8}] [expr {$x + 0.9}] [expr {$y - 7.0}]]
+}
+
+proc tap_stack {col row} {
+    foreach via {via3 via4 via5} { rect $via {*}[tap_box $col $row] }
 }
 
 # Replica pair: two strands of ten series gates sharing the middle gate contact row. Node j
@@ -247,7 +262,10 @@ for {set row 0} {$row < $rows} {incr row} {
     for {set col 0} {$col < $cols} {incr col} {
         set kind [lindex $line $col]
         switch -glob $kind {
-            R { ref_cell $col $row }
+            R {
+                ref_cell $col $row
+                set ref_at [list $col $row]
+            }
             [AB]0 {
                 set copy [expr {$kind eq "A0" ? "ka0" : "kb0"}]
                 single_cell $col $row $copy
@@ -295,6 +313,40 @@ set spine_lo [expr {[yc -1] + $bar_lo}]
 set spine_hi [expr {[yc $rows] + $bar_hi}]
 rect via1 [lindex $vss_left 0] $spine_lo [lindex $vss_left 1] $spine_hi
 rect via1 [lindex $vss_right 0] $spine_lo [lindex $vss_right 1] $spine_hi
+
+# Return collector
+# Metal5 and TopMetal1 over the middle columns take each row's bar current straight up to
+# the tap point at the reference, so no unit's return runs the length of a spine.
+lassign $return_x ret_x0 ret_x1
+set ret_lo [expr {[yc 0] + $bar_lo}]
+set ret_hi [expr {[yc [expr {$rows - 1}]] + $bar_hi}]
+lassign [tap_box {*}$ref_at] tap_x0 tap_y0 tap_x1 tap_y1
+set hole_x0 [expr {$tap_x0 - 1.06}]
+set hole_y0 [expr {$tap_y0 - 1.06}]
+set hole_x1 [expr {$tap_x1 + 1.06}]
+set hole_y1 [expr {$tap_y1 + 1.06}]
+rect m6 $ret_x0 $ret_lo $ret_x1 $ret_hi
+rect m5 $ret_x0 $ret_lo $ret_x1 $hole_y0
+rect m5 $ret_x0 $hole_y1 $ret_x1 $ret_hi
+rect m5 $ret_x0 $hole_y0 $hole_x0 $hole_y1
+rect m5 $hole_x1 $hole_y0 $ret_x1 $hole_y1
+
+# Bar via stacks
+for {set row 0} {$row < $rows} {incr row} {
+    set y [yc $row]
+    set lo [expr {$y + $bar_lo + 0.1}]
+    set hi [expr {$y + $bar_hi - 0.1}]
+    set spans [list [list [expr {$ret_x0 + 0.5}] [expr {$ret_x1 - 0.5}]]]
+    if {$row == [lindex $ref_at 1]} {
+        set spans [list [list [expr {$ret_x0 + 0.5}] [expr {$hole_x0 - 0.6}]] \
+            [list [expr {$hole_x1 + 0.6}] [expr {$ret_x1 - 0.5}]]]
+    }
+    foreach span $spans {
+        lassign $span sx0 sx1
+        foreach via {via2 via3 via4 via5} { rect $via $sx0 $lo $sx1 $hi }
+    }
+}
+tap_stack {*}$ref_at
 
 # Gate rails: one per row into the g spine. Reference and dummy cells are not bridged.
 set rail_x1 [expr {[xc [expr {$cols - 1}]] + 5.05}]
@@ -360,10 +412,7 @@ foreach net [dict keys $spines] {
 pin g metal4 {*}[lindex $g_spine 0] [expr {$g_hi - 1.0}] [lindex $g_spine 1] $g_hi
 lassign [track 4 gref] lo hi
 pin gref metal3 $bar_x0 $lo [expr {$bar_x0 + 1.0}] $hi
-set y [yc 4]
-set x [lindex $vss_left 0]
-rect m2 [expr {$x - 1.0}] [expr {$y + $bar_lo}] $x [expr {$y + $bar_hi}]
-pin vss metal2 [expr {$x - 1.0}] [expr {$y + $bar_lo}] [expr {$x - 0.2}] [expr {$y + $bar_hi}]
+pin vss metal6 {*}[tap_box {*}$ref_at]
 
 save dac_array
 gds write dac_array.gds

@@ -1,4 +1,4 @@
-# Picture of the mirror array for the docs: diffusion, poly and the four metals used.
+# Picture of the mirror array for the docs: diffusion, poly and the metals used.
 # Run as: klayout -zz -rd gds=GDS -rd png=PNG -r layout/dac_array_png.py
 import pya
 
@@ -9,6 +9,7 @@ layers = [
     (10, "#c09000", 9, "Metal2"),
     (30, "#a040c0", 6, "Metal3"),
     (50, "#208080", 10, "Metal4"),
+    (126, "#808080", 2, "TopMetal1"),
 ]
 
 view = pya.LayoutView()

@@ -30,6 +30,19 @@ def test_known_table(tmp_path):
     assert rows["ripple"][3] == "none"
 
 
+def test_drawn_cell_is_named(tmp_path):
+    work = tmp_path / "case"
+    shutil.copytree(CASE, work)
+    config = work / "signoff" / "demo.toml"
+    config.write_text(config.read_text() + '\n[[cell]]\nname = "array"\nlayout = "a.gds"\n')
+    text = rt.make_table("signoff/demo.toml", work / "values.csv", work / "pending", "test run",
+                         root=work)
+    gain = next(line for line in text.splitlines() if line.startswith("| gain "))
+    current = next(line for line in text.splitlines() if line.startswith("| current "))
+    assert "| schematic, array extracted |" in gain
+    assert "| extracted layout |" in current
+
+
 def test_worst_does_not_depend_on_order(tmp_path):
     header = "row,where,value,unit,netlist\n"
     first = header + "current,tt,1.2,mA,schematic\ncurrent,ff_hot,2.4,mA,schematic\n"

@@ -29,6 +29,12 @@ def load_rows(config, root="."):
     return rows
 
 
+def drawn_cells(config, root="."):
+    """Cells of a configuration that are simulated from their layout's extraction."""
+    data = tomllib.loads(Path(root, config).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
 def load_values(path):
     values = {}
     with open(path, newline="") as handle:
@@ -99,6 +105,7 @@ def make_table(config, values_path, pending_path, run, root="."):
     rows = load_rows(config, root)
     values = load_values(values_path)
     pending = pending_keys(pending_path)
+    drawn = drawn_cells(config, root)
     known = {row["name"] for row in rows}
     stray = sorted(set(values) - known)
     if stray:
@@ -115,6 +122,9 @@ def make_table(config, values_path, pending_path, run, root="."):
         worst = max(found, key=lambda item: badness(row, item[0])) if found else None
         if worst:
             value, where, netlist = f"{worst[0]:.4g}", worst[1], SOURCE.get(worst[2], worst[2])
+            # signoff calls a run schematic while any block is, so the drawn ones are named
+            if worst[2] == "schematic" and drawn:
+                netlist = f"schematic, {', '.join(drawn)} extracted"
         else:
             value, where, netlist = "none", "", ""
         status = row_status(name, row, worst, pending, config_name)

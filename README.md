@@ -7,7 +7,8 @@ to the laser's knee and adds the laser's 20 ohm drop from a 1/200 copy of the DA
 at the cathode voltage at every code, the 50 ohm termination carries no DC current, and the laser
 receives the whole DAC current whatever its anode supply Vdd2 does. This is the pseudo-balanced
 regulator of "SiGe Driver Circuit for Short-Reach Applications and Beyond" (Section III-B) with a
-current-tracking replica.
+current-tracking replica. The replica's knee code is a string of temperature-flat steps in series
+with a fixed multiplier that falls 2 mV/K like the laser, so it tracks the laser at every knee.
 
 ```
   vdd2 ──┬───────────────────────────────────┬──────── laser anode
@@ -29,11 +30,14 @@ current-tracking replica.
 ## Results
 
 Every locked row of the specification and the project's own rows, from the sign-off run named
-below (`signoff run signoff/clibias.toml` in a fresh clone). All figures come from schematic
-simulation (transistors, with estimated wire loads). The drawn mirror array and the Verilog-A
-model are not built yet, so no figure comes from an extracted layout or from the model. Rows
-marked pending stand in signoff/pending with their reason, and so does every part of the
-specification not built yet. The datasheet (doc/datasheet.md) has the figures at each corner.
+below (`signoff run signoff/clibias.toml` in a fresh clone). The mirror array (dac_array) is drawn,
+and every bench simulates it from its capacitance extraction, so every row on the whole circuit
+(ilaser_vdd2 among them) is judged with the extracted array. The other blocks are schematics with
+estimated wire loads. Nothing comes from the Verilog-A model, which is not built yet. Rows marked
+pending stand in signoff/pending with their reason, and so does every part of the specification not
+built yet. The array's own configuration (signoff/dac_array.toml) adds DRC, LVS and the row
+array_ratio on the array alone. The datasheet (doc/datasheet.md) has the figures at each corner and
+at the crossings of the corners.
 
 The whole-circuit benches (main, wake, pd and iq) run the synthesised sequencer netlist through
 ngspice's d_cosim in Icarus rather than as the kit's transistor-level cells, which took about
@@ -93,23 +97,31 @@ its bits and then the regulator, and raises ready about 1.4 us after release.
 
 ## Tools
 
-The project needs ngspice 45, Yosys (with read_slang), Icarus Verilog, Python 3.11 with pytest and
-matplotlib, the IHP SG13G2 kit under $PDK_ROOT, and the machine's `signoff` command, which is the
-project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+The project needs ngspice 45, Yosys (with read_slang), Icarus Verilog, Magic (the array's layout
+script), KLayout (the layout's picture), Python 3.11 with pytest and matplotlib, the IHP SG13G2 kit
+under $PDK_ROOT, and the machine's `signoff` command, which is the project's sign-off and runs
+KLayout's DRC, Magic's extraction and Netgen's LVS on the drawn array. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
 
 Run the main bench at the typical corner:
 
     make sim BENCH=main CORNER=tt
 
-Run the tests (what CI runs: build the sequencer netlist, the Python tests, then `signoff run` on
-every configuration in signoff/ and the pending list):
+Run the tests (what CI runs: build the sequencer netlist and the array's layout, the Python tests,
+then `signoff run` on every configuration in signoff/ and the pending list):
 
     make test
 
-Other targets: `make plots` remakes the plots in doc/img from runs at the typical corner, and
-`make cross` runs the vdd2, psrr and loop benches at ss with 85 C and Vdd2 2.7 V. The targets
-layout, pex, model-fit and sweep-rejection stop with a message, because those parts are not built
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws dac_array with layout/dac_array.tcl into build/layout/dac_array.gds and its picture doc/img/dac_array.png |
+| `make pex` | extracts the array (`signoff extract`) into build/extracted/dac_array.spice |
+| `make crossings` | runs each block's shortest bench at the crossings of the corners (about 150 CPU-minutes, outside CI) and writes build/crossings/table.md |
+| `make plots` | remakes the plots in doc/img from runs at the typical corner |
+
+The targets model-fit and sweep-rejection stop with a message, because those parts are not built
 yet.
 
 The results table is written by `python3 tools/results_table.py
@@ -122,6 +134,9 @@ build/signoff/clibias/spec/values.csv --run "..." --readme README.md` after a si
 | ip/ | one hand-written SPICE subcircuit a block; clibias_core.spice and clibias.spice above them |
 | rtl/ | the sequencer in SystemVerilog |
 | benches/ | ngspice decks, one a bench; benches/lib holds the bench laser and the input drives |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| tools/ | the sequencer's netlister and the results-table generator, tested under tests/ |
-| doc/ | block ports, design review, design failures |
+| layout/ | the array's Magic script and its picture script |
+| signoff/ | the configurations of clibias and of the drawn array, the copy of the locked limits, and the pending list |
+| mk/ | make fragments for the sequencer, the layout and the crossings |
+| tools/ | the sequencer's netlister, the cell-model filter for Icarus, the results and crossing table generators, tested under tests/ |
+| tests/ | Python tests, their inputs (tests/cases) and the planted faults (tests/faults) |
+| doc/ | datasheet, block ports, design review, design failures |

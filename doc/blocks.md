@@ -22,9 +22,9 @@ Every output carries no current while en is low.
 
 ## dac_array and dac_bias (vdd1)
 
-`.subckt dac_array g gref dref d0 d1 d2 d3 d4 vss`
+`.subckt dac_array g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 vss`
 
-`.subckt dac_bias vdd1 vss cath ip_dac en en_b filt filt_b b0 b1 b2 b3 b4 b0_b b1_b b2_b b3_b b4_b g gref dref d0 d1 d2 d3 d4 icopy_a icopy_b`
+`.subckt dac_bias vdd1 vss cath ip_dac en en_b filt filt_b b0 b1 b2 b3 b4 b0_b b1_b b2_b b3_b b4_b g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 icopy_a icopy_b`
 
 | port | kind | value |
 |---|---|---|
@@ -32,6 +32,7 @@ Every output carries no current while en is low.
 | gref | analog | gate of the reference device |
 | dref | analog | drain of the reference device (1:5 of a unit) |
 | d0 .. d4 | analog | drains of the binary groups of 1, 2, 4, 8 and 16 units of 0.5 mA |
+| ka0 .. ka4, kb0 .. kb4 | analog | drains of the two replica copies of each group, 1/200 of the group, each a stack of ten unit-length segments inside the array |
 | cath | sink | the DAC output, 0.5 mA x code, through the bit cascodes |
 | en, en_b | vdd1 logic | reference enable (en_ref), so the mirror gate and cascode bias settle before the bits switch; off clamps both to vss |
 | filt, filt_b | vdd1 logic | gate filter engaged while filt is high (en_reg); bypassed while the mirror settles |
@@ -40,11 +41,15 @@ Every output carries no current while en is low.
 
 ## replica (vdd2)
 
+From vdd2 down: six switched rppd segments carrying the 60 uA bias (the knee steps, 5 mV each and
+flat in temperature), the npn13G2 Vbe multiplier fixed at 1.000 V and -2.0 mV/K, the multiplier's
+lower node (low), and R_ir = 4 kohm of rppd carrying copy a down to vrep.
+
 `.subckt replica vdd2 vss ip_rep en en_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b icopy_a icopy_b vrep fast`
 
 | port | kind | value |
 |---|---|---|
-| vrep | analog | vdd2 - Vlr, Vlr = 1.000 V + 5 mV x vlr + 20 ohm x I_dac at 27 C; drives a MOS gate only |
+| vrep | analog | vdd2 - Vlr, Vlr = 1.000 V + 5 mV x vlr + 20 ohm x I_dac at 27 C, falling 2 mV/K at every vlr; drives a MOS gate only |
 | v0 .. v5, v0_b .. v5_b | vdd2 logic | knee code |
 | en, en_b | vdd1 logic | en_ref; acts on NMOS devices only |
 | fast | vdd1 logic | bias filter bypassed while high (en_reg_b) |
