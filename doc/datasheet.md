@@ -3,18 +3,25 @@
 clibias sets the DC current of a VCSEL from its cathode and holds it while the laser's anode
 supply Vdd2 moves. A 5-bit mirror DAC sinks 0.5 mA a step from the cathode pin. A series
 regulator drives the back-termination node Vz, which reaches the cathode through a 50 ohm rppd
-resistor (Rt), to Vdd2 minus the voltage of a replica of the laser. The replica is a Vbe multiplier
-set to the laser's knee, plus 4 kohm carrying 1/200 of the DAC current, which stands for the laser's
-20 ohm series resistance. With Vz equal to the cathode voltage, Rt carries no current and the
-laser receives the whole DAC current. Because the replica hangs from Vdd2, Vz moves with Vdd2 and
-the laser's current stays put. The regulator sources through a PMOS pass device M0 from Vdd1 and
-sinks through a 1 mA class-A sink, so it can take up stray current of either sign.
+resistor (Rt), to Vdd2 minus the voltage of a replica of the laser. With Vz equal to the cathode
+voltage, Rt carries no current and the laser receives the whole DAC current. Because the replica
+hangs from Vdd2, Vz moves with Vdd2 and the laser's current stays put. The regulator sources
+through a PMOS pass device M0 from Vdd1 and sinks through a 1 mA class-A sink, so it can take up
+stray current of either sign.
 
-All figures on this page are from schematic simulation in ngspice (transistors with estimated wire
-loads), in the CI sign-off run of 2026-12-20 on commit f3e9a52 (`signoff run signoff/clibias.toml`
-in a fresh clone; the run on commit 178281b gave the same values), unless another run is named.
-The mirror array is not drawn yet, so nothing here comes from an extracted layout, and the
-Verilog-A model does not exist yet.
+The replica is built from the top of Vdd2 down. Six switched rppd segments carry the replica's
+60 uA bias and give the knee code in 5 mV steps. The bias comes from the reference, whose current
+times an rppd resistance holds within about 1% over temperature, so the steps add no tempco. Below
+them a Vbe multiplier of four npn13G2 is fixed at 1.000 V and falls 2.0 mV/K, like the laser's
+junction. Below that, 4 kohm of rppd carries a 1/200 copy of the DAC current, which stands for the
+laser's 20 ohm series resistance. The copies are series stacks of ten segments at the units'
+0.6 um length and sit inside the drawn mirror array.
+
+Unless another run is named, every figure on this page comes from the sign-off run of
+`signoff run signoff/clibias.toml` on the tree of commit 683cd09 (development run, 8 cores,
+1473 s). The analog blocks are transistors from their schematics with estimated wire loads, and the
+mirror array (dac_array) is simulated from the capacitance extraction of its layout. Nothing comes
+from the Verilog-A model, which is not built yet.
 
 ## Operating conditions
 
@@ -51,34 +58,103 @@ regulator then trims Vz onto the replica.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| laser current change over Vdd2 2.2 to 2.7 V, core, worst code (%) | 0.44 | 0.44 | 0.45 | 3 |
-| same, whole circuit woken by the sequencer, worst code (%) | 0.43 | 0.68 | 0.35 | 3 |
-| Vdd1 rejection to laser current, worst DC to 10 MHz (dB re 1/V) | -37.1 | -36.3 | -35.9 | -30 |
-| Vdd1 rejection at 100 MHz (dB re 1/V) | -38.3 | -38.6 | -36.0 | -20 (stretch) |
-| Vz - vrep, mean and 3 sigma over 30 mismatch samples (mV) | -6.4 to 6.0 | -6.1 to 5.7 | -6.9 to 6.4 | within 25 |
-| regulator phase margin, worst of codes 4, 24 and both knees (deg) | 70.5 | 70.4 | 65.5 | 45 |
-| wake-up to 1% of final, code 4 / 24 (us) | 1.46 / 1.28 | 1.41 / 1.55 | 1.30 / 1.20 | 2 |
-| replica npn Vce, largest through wake-up (V) | 1.30 | 1.42 | 1.18 | 1.6 |
-| DAC current at 0.66 V over 1.7 V (%) | 99.46 | 99.48 | 99.41 | at least 99 |
-| reference start to 5% (us) | 0.25 | 0.29 | 0.22 | 1 |
+| laser current change over Vdd2 2.2 to 2.7 V, core, worst code (%) | 0.23 | 0.28 | 0.23 | 3 |
+| same, whole circuit woken by the sequencer, worst code (%) | 0.58 | 0.83 | 0.44 | 3 |
+| Vdd1 rejection to laser current, worst DC to 10 MHz (dB re 1/V) | -34.9 | -34.7 | -34.0 | -30 |
+| Vdd1 rejection at 100 MHz (dB re 1/V) | -38.4 | -39.8 | -36.2 | -20 (stretch) |
+| Vz - vrep, mean and 3 sigma over 30 mismatch samples (mV) | -4.7 to 5.7 | -4.3 to 5.1 | -5.2 to 6.2 | within 25 |
+| regulator phase margin, worst of codes 4, 14, 24 and both knees (deg) | 68.0 | 70.3 | 65.0 | 45 |
+| wake-up to 1% of final, code 4 / 24 (us) | 1.34 / 1.26 | 1.62 / 1.31 | 1.40 / 1.20 | 2 |
+| replica npn Vce, largest through wake-up (V) | 1.00 | 1.10 | 0.87 | 1.6 |
+| DAC current at 0.66 V over 1.7 V (%) | 99.44 | 99.46 | 99.39 | at least 99 |
+| reference start to 5% (us) | 0.26 | 0.29 | 0.22 | 1 |
+| class-A sink margin over the stray current into Vz (mA) | 1.01 | 0.59 | 1.33 | at least 0.2 |
+| CTAT loop overshoot for a small step (%) | 0.37 | 0.06 | 0.44 | 23 |
+| replica multiplier overshoot for a small step (%) | 0.009 | 0.003 | 0.009 | 23 |
 | power-down current of Vdd1 and Vdd2, laser attached (uA) | | | 0.28 | 5 |
-| quiescent current at code 24, laser excluded (mA) | 1.45 | | | 2 |
+| quiescent current at code 24, laser excluded (mA) | 1.70 | | | 2 |
 
 The quiescent figure is the larger of the two knees and leaves out the sequencer's own vddl
 current, because the sequencer runs in d_cosim in that bench (its transistor-level cells drew
-18 uA at tt in a development run of the sequencer alone, schematic, outside CI).
+18 uA at tt in a development run of the sequencer alone, schematic, outside CI). The two overshoot
+rows stand for the phase margin of loops that have no node for a loop probe; a second-order loop
+with 45 degrees of margin overshoots by about 23%.
 
-Beyond the locked corners, with the supplies crossed (85 C and Vdd2 2.7 V at each process corner,
-project rows of the same run), rejection holds at -34.0 dB and the current change over Vdd2 at
-0.48%, but at ss with the 1.0 V knee and code 24 the regulator loses control: the replica then
-sits 59 mV above the laser, 0.85 mA flows from the cathode into Vz, more than the class-A sink
-takes, and M0 cuts off. That row (pm_reg_cross) is open.
+Under mismatch (30 samples each, same run) the laser current change over Vdd2 stays between 0.21
+and 0.26% at tt, and the sink margin at ss, 85 C, Vdd1 2.375 V and Vdd2 2.7 V stays between 0.48
+and 0.73 mA.
 
-The laser current is not trimmed. Its absolute error in the main bench (whole circuit, knee 1.3 V)
-is up to 12.7% at ss_cold, code 4, where the laser receives 2.25 mA. The DAC itself runs 0.93 to
-1.13 of nominal over the corners (dac bench of the same run: 1.87 to 2.26 mA at code 4), and the
-replica's temperature coefficient (-1.7 to -2.3 mV/K over the knee codes in development runs of the
-replica, schematic, against the laser's -2 mV/K) leaves some stray current in Rt away from 27 C.
+## Stray current and the class-A sink
+
+Any difference between the replica's voltage and the laser's forward voltage drives a stray current
+through Rt and the laser's own 20 ohm, about 14 uA for each millivolt. A replica above the laser
+pushes current from the cathode into Vz, which the class-A sink must take while M0 keeps at least
+0.2 mA, or the loop opens. A replica below the laser is covered by M0, which can source up to 3 mA.
+The stray bench measures the replica error directly, as V(vdd2) - V(vrep) against the laser's
+forward voltage at the DAC current, and prints the sink's current less the stray current.
+
+| condition | replica error, knee 1.0 V, code 4 / 24 (mV) | sink (mA) | margin (mA) |
+|---|---|---|---|
+| tt | +4.1 / -8.9 | 1.05 to 1.07 | 1.01 |
+| ss_cold | +15.3 / +25.1 | 0.91 to 0.95 | 0.59 |
+| ss, 85 C, Vdd1 2.375 V, Vdd2 2.7 V | +18.5 / +21.2 | 0.94 to 0.96 | 0.67 |
+| ff_hot | -11.1 / -49.4 | 1.17 to 1.20 | 1.33 |
+
+The error has three parts. The npn's Vbe spread moves the multiplier by about 10 mV at the HBT's
+worst case. R_ir is an absolute rppd value and has no trim, so at worst-case resistors it adds
+about 10% of the 20 ohm drop (24 mV at 12 mA), and at best case it takes it away, which is most of
+the -49 mV at ff_hot. The copies run 0 to 3.4% under 1/200 of the units, which keeps the error on
+the side that M0 covers. With the knee steps flat and the multiplier at -2.0 mV/K, temperature adds
+little (compare ss_cold with the 85 C row above). The stray current is an error in the laser's
+absolute current, not in its change over Vdd2: at ff_hot and code 24 the laser receives 0.74 mA
+less than the DAC sinks. The laser current is not trimmed.
+
+## Crossings of the corners
+
+Each block's shortest bench was also run outside CI at the crossings of the corners: slow and fast
+transistors, each with the opposite extreme of resistors, capacitors and HBT, at -20 and 85 C,
+and the locked pairs at their other temperature, each with Vdd1 and Vdd2 at both ends (`make
+crossings`).
+
+CROSSINGS_TABLE
+
+## Layout
+
+![mirror array](img/dac_array.png)
+
+The mirror array is drawn by layout/dac_array.tcl from the kit's sg13_hv_nmos generator. It is a
+10 by 10 grid of 11.0 by 27.5 um cells, 158.6 by 265.9 um: an 8 by 8 core of units, copies and
+the reference device, closed by a ring of dummy units. Each binary group is placed point-symmetric
+about the centre, so the groups of 16, 8 and 4 units have their centroids at the centre and the
+pair (d1) sits half a pitch off. The single unit (d0) and the reference device sit side by side
+just above the centre. Copy a fills the two left columns of the core and copy b the two right
+columns, mirrored about the centre.
+
+Every row has a vss bar of 5 um of Metal1 and Metal2 together, fed at both ends by vertical
+spines. A collector of Metal5 and TopMetal1, 24 um wide, runs down the middle of the array with via
+stacks to every bar, and the vss pin and tap point sit on it at the reference device, whose source
+has its own line to the tap. Each group's drain rises on Metal2 into its own Metal3 track between
+the rows and leaves at the right edge, and no drain crosses another group's gates.
+
+The source bars sit inside every unit's gate-source loop, where 1 mV costs about 1% of a unit's
+current, and the sign-off extraction (capacitance only) cannot show them. The worst drop from the
+tap point to a unit's source at code 24 (12.2 mA in the array) is 0.55 mV, worked by hand from the
+drawn geometry and the kit's typical sheet resistances (Metal1 0.110, Metal2 to Metal5 0.088,
+TopMetal1 0.018 ohm per square, Via2 to Via4 9 ohm and TopVia1 2.2 ohm a cut): 0.30 mV along the
+collector, 0.15 mV in the via stack to the bottom row, 0.02 mV along the bar and 0.09 mV
+spreading into the tap. The worst copy sees 0.47 mV. The reference's own line drops about 0.6 mV at
+its 100 uA, which works against the units' drop.
+
+The array's own configuration (signoff/dac_array.toml) passes DRC with no violation and LVS with
+172 devices matched, and its row array_ratio (each group against 5 x 2^k times the reference,
+extracted) is 0.40, 0.36 and 0.47% at tt, ss_cold and ff_hot against 1%. The planted fault that
+wires one unit of the 8 group to the 16 group's drain is caught by LVS.
+
+The benches simulate the array from Magic's extraction with each group of parallel fingers merged
+into one device (tools/merge_fingers.py). Magic writes every finger as its own device, which made
+the whole-circuit benches four times slower; the merged netlist keeps every wiring capacitance, and
+its laser current lies within 0.01% of the schematic's at tt, code 24, where the finger-by-finger
+netlist reads 0.23% lower (development runs of one operating point).
 
 ## Curves
 
@@ -94,14 +170,15 @@ Wake-up from power-down at the typical corner, knee 1.3 V (wake bench, sequencer
 
 ![wake-up](img/wake.png)
 
-The plots are made by `make plots` from runs at the typical corner on the same netlists.
+The plots are made by `make plots` from runs at the typical corner on the circuit of commit 683cd09
+(schematic with the extracted array).
 
 ## Simulation notes
 
 The whole-circuit benches (main, wake, pd, iq) run the synthesised sequencer netlist through
 d_cosim in Icarus, because its transistor-level cells take about 4.5 CPU-minutes for 3 us of the
 sequencer alone (development run at tt, outside CI). Each output reaches the level shifters
-through 2 kohm. In those benches
-ngspice finds the starting operating point only through its transient fallback, which signoff
-notes. The benches hold the circuit in power-down with the sequencer reset for 0.2 us before
-pd is released.
+through 2 kohm. The benches hold the circuit in power-down with the sequencer reset for 0.2 us
+before pd is released. In power-down about a hundred inner nodes of the copies' stacks float, and
+the sign-off options add a 1 Tohm shunt on every node so that the operating point converges. It
+adds a few nA in all.
