@@ -4,7 +4,9 @@ clibias iq: quiescent current at full code, laser current excluded, clock runnin
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/top_drive.spice
 .param code = 24 vlr = 0 tpd = 200n
-.options reltol = 1e-4 method = gear
+* The copies' stacks leave about a hundred inner nodes floating in power-down, where this bench
+* starts, and the operating point fails without a 1 Tohm shunt on every node (a few nA in all).
+.options reltol = 1e-4 method = gear rshunt = 1e12
 
 * One sequencer wakes two cores on their own supplies: knee 1.0 V at vlr 0, and knee 1.3 V with
 * vlr 60 from the bench, because ngspice runs one d_cosim instance a deck. The sequencer's own

@@ -4,7 +4,9 @@ clibias main: whole circuit woken by the sequencer, then Vdd2 stepped from 2.2 t
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/top_drive.spice
 .param code = 4 vlr = 60 vknee = 1.3 tpd = 200n
-.options reltol = 1e-4 method = gear
+* The copies' stacks leave about a hundred inner nodes floating in power-down, where this bench
+* starts, and the operating point fails without a 1 Tohm shunt on every node (a few nA in all).
+.options reltol = 1e-4 method = gear rshunt = 1e12
 .csparam inom = {code * 0.5m}
 .csparam vhalf = {vddl / 2}
 .csparam tpd_s = {tpd}

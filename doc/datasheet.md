@@ -180,5 +180,5 @@ d_cosim in Icarus, because its transistor-level cells take about 4.5 CPU-minutes
 sequencer alone (development run at tt, outside CI). Each output reaches the level shifters
 through 2 kohm. The benches hold the circuit in power-down with the sequencer reset for 0.2 us
 before pd is released. In power-down about a hundred inner nodes of the copies' stacks float, and
-the sign-off options add a 1 Tohm shunt on every node so that the operating point converges. It
-adds a few nA in all.
+those benches add a 1 Tohm shunt on every node so that the operating point converges. It adds a
+few nA in all.

@@ -112,8 +112,10 @@ run says so.
   extracted array).
 - **Operating point failed in the whole-circuit benches.** With the copies as series stacks, about
   a hundred inner nodes float in power-down, and the operating point failed outright (gmin and
-  source stepping, then the transient fallback). The sign-off options add a 1 Tohm shunt on every
-  node (rshunt), which lets it converge and adds a few nA in all.
+  source stepping, then the transient fallback). The whole-circuit benches (main, wake, iq, pd) set a
+  1 Tohm shunt on every node (rshunt), which lets it converge and adds a few nA in all. Set for
+  every bench, the same shunt made the reference's start bench fail its operating point at ff with
+  best-case passives and -20 C (a crossing run), so it stays in the decks that start in power-down.
 
 ## Logic interface
 
