@@ -6,24 +6,39 @@ clibias mulloop: step response of the replica's Vbe multiplier, a shunt loop hun
 V1 vdd1 0 {vdd}
 V2 vdd2 0 {vdd2}
 
-* enabled, regulator running
-Ven en 0 {vdd}
-Venb en_b 0 0
-Vfast fast 0 0
+* enabled, regulator running, levels through 50 ohm as from the shifters
+Ven en_s 0 {vdd}
+Venb en_bs 0 0
+Vfast fast_s 0 0
+Ren en_s en 50
+Renb en_bs en_b 50
+Rfast fast_s fast 50
 
 * knee code on vdd2 levels
-Vv0 v0 0 {vdd2 * bit(vlr, 0)}
-Vv1 v1 0 {vdd2 * bit(vlr, 1)}
-Vv2 v2 0 {vdd2 * bit(vlr, 2)}
-Vv3 v3 0 {vdd2 * bit(vlr, 3)}
-Vv4 v4 0 {vdd2 * bit(vlr, 4)}
-Vv5 v5 0 {vdd2 * bit(vlr, 5)}
-Vv0b v0_b 0 {vdd2 * (1 - bit(vlr, 0))}
-Vv1b v1_b 0 {vdd2 * (1 - bit(vlr, 1))}
-Vv2b v2_b 0 {vdd2 * (1 - bit(vlr, 2))}
-Vv3b v3_b 0 {vdd2 * (1 - bit(vlr, 3))}
-Vv4b v4_b 0 {vdd2 * (1 - bit(vlr, 4))}
-Vv5b v5_b 0 {vdd2 * (1 - bit(vlr, 5))}
+Vv0 v0_s 0 {vdd2 * bit(vlr, 0)}
+Vv1 v1_s 0 {vdd2 * bit(vlr, 1)}
+Vv2 v2_s 0 {vdd2 * bit(vlr, 2)}
+Vv3 v3_s 0 {vdd2 * bit(vlr, 3)}
+Vv4 v4_s 0 {vdd2 * bit(vlr, 4)}
+Vv5 v5_s 0 {vdd2 * bit(vlr, 5)}
+Vv0b v0_bs 0 {vdd2 * (1 - bit(vlr, 0))}
+Vv1b v1_bs 0 {vdd2 * (1 - bit(vlr, 1))}
+Vv2b v2_bs 0 {vdd2 * (1 - bit(vlr, 2))}
+Vv3b v3_bs 0 {vdd2 * (1 - bit(vlr, 3))}
+Vv4b v4_bs 0 {vdd2 * (1 - bit(vlr, 4))}
+Vv5b v5_bs 0 {vdd2 * (1 - bit(vlr, 5))}
+Rv0 v0_s v0 50
+Rv1 v1_s v1 50
+Rv2 v2_s v2 50
+Rv3 v3_s v3 50
+Rv4 v4_s v4 50
+Rv5 v5_s v5 50
+Rv0b v0_bs v0_b 50
+Rv1b v1_bs v1_b 50
+Rv2b v2_bs v2_b 50
+Rv3b v3_bs v3_b 50
+Rv4b v4_bs v4_b 50
+Rv5b v5_bs v5_b 50
 
 * bias from the reference's cascoded source, and the DAC copies, 1/200 of 0.5 mA a code step
 Irep vdd1 ip_rep 10u

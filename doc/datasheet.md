@@ -9,13 +9,13 @@ hangs from Vdd2, Vz moves with Vdd2 and the laser's current stays put. The regul
 through a PMOS pass device M0 from Vdd1 and sinks through a 1 mA class-A sink, so it can take up
 stray current of either sign.
 
-The replica is built from the top of Vdd2 down. Six switched rppd segments carry the replica's
-60 uA bias and give the knee code in 5 mV steps. The bias comes from the reference, whose current
-times an rppd resistance holds within about 1% over temperature, so the steps add no tempco. Below
+The replica is built from the top of Vdd2 down. Six switched rppd segments carry the replica's 60 uA
+bias and give the knee code in 5 mV steps. The bias comes from the reference, whose current times an
+rppd resistance holds within about 1% over temperature, so the steps add almost no tempco. Below
 them a Vbe multiplier of four npn13G2 is fixed at 1.000 V and falls 2.0 mV/K, like the laser's
 junction. Below that, 4 kohm of rppd carries a 1/200 copy of the DAC current, which stands for the
-laser's 20 ohm series resistance. The copies are series stacks of ten segments at the units'
-0.6 um length and sit inside the drawn mirror array.
+laser's 20 ohm series resistance. The copies are series stacks of ten segments at the units' 0.6 um
+length and sit inside the drawn mirror array.
 
 Unless another run is named, every figure on this page comes from the sign-off run of
 `signoff run signoff/clibias.toml` on the tree of commit 683cd09 (development run, 8 cores,
@@ -116,7 +116,51 @@ transistors, each with the opposite extreme of resistors, capacitors and HBT, at
 and the locked pairs at their other temperature, each with Vdd1 and Vdd2 at both ends (`make
 crossings`).
 
-CROSSINGS_TABLE
+The run was `make crossings` on the circuit of commit 0633bf4 (development run, 8 jobs), with the
+mirror array from its extraction and the other blocks from their schematics. Bold figures miss the
+specification's limit. vddl follows the process as in the locked corners (1.08 V at ss, 1.32 V at
+ff), and the vdd2 bench sweeps Vdd2 itself, so its figure repeats for both Vdd2 columns.
+
+| Corner | Temp (C) | Vdd1 (V) | Vdd2 (V) | start.t_start_us | dac.sat_pct | vdd2.di_pct | loop.pm_deg | psrr.psrr_db | offset.vz_err_mv | pd.i_pd_ua | stray.sink_margin_ma |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | | | | at most 1 us | at least 99 % | at most 3 % | at least 45 deg | at most -30 dB | -25 to 25 mV | at most 5 uA | at least 0.2 mA |
+| worst | | | | 0.3181 | 99.35 | 0.5338 | 63.21 | **-24.82 miss** | -0.03371 | 0.3833 | 0.632 |
+| ff_bcs | -20 | 2.375 | 2.2 | 0.2031 | 99.46 | 0.4718 | 63.59 | -35.01 | -0.02289 | 0.2999 | 1.188 |
+| ff_bcs | -20 | 2.375 | 2.7 | 0.2031 | 99.46 | 0.4718 | 63.25 | -34.99 | -0.02277 | 0.3 | 1.236 |
+| ff_bcs | -20 | 2.625 | 2.2 | 0.1971 | 99.46 | 0.4729 | 63.6 | -35.98 | -0.02244 | 0.3831 | 1.186 |
+| ff_bcs | -20 | 2.625 | 2.7 | 0.1971 | 99.46 | 0.4729 | 63.21 | -36 | -0.02232 | 0.3833 | 1.235 |
+| ff_wcs | -20 | 2.375 | 2.2 | 0.2654 | 99.47 | 0.2597 | 69.11 | -35.62 | -0.02203 | 0.2999 | 0.6384 |
+| ff_wcs | -20 | 2.375 | 2.7 | 0.2654 | 99.47 | 0.2597 | 68.63 | -35.71 | -0.02193 | 0.3 | 0.6872 |
+| ff_wcs | -20 | 2.625 | 2.2 | 0.2587 | 99.47 | 0.26 | 69.13 | -35.37 | -0.02165 | 0.3831 | 0.6381 |
+| ff_wcs | -20 | 2.625 | 2.7 | 0.2587 | 99.47 | 0.26 | 68.64 | -36.09 | -0.02155 | 0.3833 | 0.6873 |
+| ff_wcs | 85 | 2.375 | 2.2 | 0.2946 | 99.43 | 0.1755 | 70.63 | -33.76 | -0.03371 | 0.2214 | 0.6689 |
+| ff_wcs | 85 | 2.375 | 2.7 | 0.2946 | 99.43 | 0.1755 | 70.35 | -34.1 | -0.03353 | 0.2218 | 0.707 |
+| ff_wcs | 85 | 2.625 | 2.2 | 0.2865 | 99.43 | 0.1755 | 70.66 | -34.59 | -0.03324 | 0.28 | 0.6683 |
+| ff_wcs | 85 | 2.625 | 2.7 | 0.2865 | 99.43 | 0.1755 | 70.34 | -34.8 | -0.03306 | 0.2804 | 0.7068 |
+| ss_bcs | -20 | 2.375 | 2.2 | 0.2202 | 99.45 | 0.5314 | 64.47 | -32.07 | -0.0176 | 0.2462 | 1.108 |
+| ss_bcs | -20 | 2.375 | 2.7 | 0.2202 | 99.45 | 0.5314 | 64.16 | -32.04 | -0.0175 | 0.2463 | 1.155 |
+| ss_bcs | -20 | 2.625 | 2.2 | 0.2123 | 99.45 | 0.5338 | 64.48 | -35.93 | -0.01711 | 0.3196 | 1.106 |
+| ss_bcs | -20 | 2.625 | 2.7 | 0.2123 | 99.45 | 0.5338 | 64.12 | -35.96 | -0.01702 | 0.3197 | 1.153 |
+| ss_bcs | 85 | 2.375 | 2.2 | 0.2475 | 99.35 | 0.25 | 66.24 | **-24.82 miss** | -0.03061 | 0.1795 | 1.195 |
+| ss_bcs | 85 | 2.375 | 2.7 | 0.2475 | 99.35 | 0.25 | 66.31 | **-24.84 miss** | -0.03038 | 0.1796 | 1.229 |
+| ss_bcs | 85 | 2.625 | 2.2 | 0.2386 | 99.35 | 0.2505 | 66.22 | -33.83 | -0.02977 | 0.2308 | 1.188 |
+| ss_bcs | 85 | 2.625 | 2.7 | 0.2386 | 99.35 | 0.2505 | 66.07 | -33.95 | -0.02954 | 0.2309 | 1.222 |
+| ss_wcs | 85 | 2.375 | 2.2 | 0.3181 | 99.4 | 0.1877 | 71.94 | -33.2 | -0.02712 | 0.1795 | 0.6328 |
+| ss_wcs | 85 | 2.375 | 2.7 | 0.3181 | 99.4 | 0.1877 | 71.66 | -33.5 | -0.02694 | 0.1796 | 0.6698 |
+| ss_wcs | 85 | 2.625 | 2.2 | 0.3085 | 99.4 | 0.1877 | 71.98 | -34.4 | -0.02649 | 0.2308 | 0.632 |
+| ss_wcs | 85 | 2.625 | 2.7 | 0.3085 | 99.4 | 0.1877 | 71.67 | -34.6 | -0.02632 | 0.2309 | 0.6695 |
+
+Every block holds at every crossing except the rejection at slow transistors with best-case
+passives, 85 C and Vdd1 2.375 V, which reaches -24.8 dB against -30 dB (-32.1 dB at Vdd1
+2.625 V). Two things limit it there, both listed in signoff/pending. At DC the reference runs out
+of headroom: its core's NMOS cascode M2c and the CTAT branch's PMOS cascode M5c leave saturation,
+the reference current moves 1.6%/V with Vdd1 (0.2%/V at the same corner with Vdd1 2.625 V), and the
+knee steps turn that into 6 mV/V of replica voltage at the 1.3 V knee (a development run of the
+reference and replica alone). Near 4 MHz, at code 4 with the 1.0 V knee and Vdd2 2.7 V, the Vz path
+peaks at -26.4 dB. The first circuit held -31.1 dB or better at this corner (a crossing run of
+commit 12c9057); the class-A sink's bias and current have changed since, and the cause of the
+4 MHz peak has not been isolated. The same corner with worst-case passives holds at -33.2 dB.
+
 
 ## Layout
 

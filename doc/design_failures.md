@@ -117,6 +117,19 @@ run says so.
   every bench, the same shunt made the reference's start bench fail its operating point at ff with
   best-case passives and -20 C (a crossing run), so it stays in the decks that start in power-down.
 
+- **Rejection -24.8 dB at ss, best-case passives, 85 C and Vdd1 2.375 V.** A crossing of the
+  corners (make crossings on the circuit of 0633bf4, schematic with the extracted array). The first
+  circuit held -31.1 dB there. At DC the reference's core cascode M2c and its CTAT branch's cascode
+  M5c leave saturation at this Vdd1, so the reference current moves 1.6%/V (0.2%/V at Vdd1
+  2.625 V), and the knee steps turn it into 6 mV/V of vrep at the 1.3 V knee (a development run of
+  the reference and replica alone). At Vdd2 2.7 V a second peak, -26.4 dB near 4 MHz at code 4
+  with the 1.0 V knee, comes from the Vz path and is not explained yet.
+  First attempt: the core's cascode resistor Rp from 115.4 to 90 um, which raises the cascode
+  gate. M2c returned to saturation and the DC sensitivity fell to 0.78%/V, with the nominal
+  currents unchanged. The crossing then read -31.5 dB at Vdd2 2.2 V but -26.3 dB at 2.7 V (the
+  4 MHz peak), and M5c stayed out of saturation, so it was not taken. Open, listed in
+  signoff/pending.
+
 ## Logic interface
 
 - **lgood drew 0.41 uA at ff_hot** with four 10 um pull-ups in series; six bring it to 0.27 uA.
