@@ -17,9 +17,9 @@ junction. Below that, 4 kohm of rppd carries a 1/200 copy of the DAC current, wh
 laser's 20 ohm series resistance. The copies are series stacks of ten segments at the units' 0.6 um
 length and sit inside the drawn mirror array.
 
-Unless another run is named, every figure on this page comes from the sign-off run of
-`signoff run signoff/clibias.toml` on the tree of commit 683cd09 (development run, 8 cores,
-1473 s). The analog blocks are transistors from their schematics with estimated wire loads, and the
+Unless another run is named, every figure on this page comes from the CI run of .ci/run in a fresh
+clone of commit 0633bf4 with an empty HOME (2026-12-20, 2577 s on 8 cores), the same run as the
+README's results table. The analog blocks are transistors from their schematics with estimated wire loads, and the
 mirror array (dac_array) is simulated from the capacitance extraction of its layout. Nothing comes
 from the Verilog-A model, which is not built yet.
 
@@ -67,10 +67,10 @@ regulator then trims Vz onto the replica.
 | wake-up to 1% of final, code 4 / 24 (us) | 1.34 / 1.26 | 1.62 / 1.31 | 1.40 / 1.20 | 2 |
 | replica npn Vce, largest through wake-up (V) | 1.00 | 1.10 | 0.87 | 1.6 |
 | DAC current at 0.66 V over 1.7 V (%) | 99.44 | 99.46 | 99.39 | at least 99 |
-| reference start to 5% (us) | 0.26 | 0.29 | 0.22 | 1 |
+| reference start to 5% (us) | 0.25 | 0.29 | 0.22 | 1 |
 | class-A sink margin over the stray current into Vz (mA) | 1.01 | 0.59 | 1.33 | at least 0.2 |
 | CTAT loop overshoot for a small step (%) | 0.37 | 0.06 | 0.44 | 23 |
-| replica multiplier overshoot for a small step (%) | 0.009 | 0.003 | 0.009 | 23 |
+| replica multiplier overshoot for a small step (%) | 0.009 | 0.003 | 0.000 | 23 |
 | power-down current of Vdd1 and Vdd2, laser attached (uA) | | | 0.28 | 5 |
 | quiescent current at code 24, laser excluded (mA) | 1.70 | | | 2 |
 
