@@ -29,17 +29,17 @@ with a fixed multiplier that falls 2 mV/K like the laser, so it tracks the laser
 
 ## Results
 
-Every locked row of the specification and the project's own rows, from the sign-off run named
-below (`signoff run signoff/clibias.toml` in a fresh clone). The mirror array (dac_array) is drawn,
-and every bench simulates it from its capacitance extraction, so every row on the whole circuit
+Every locked row of the specification and the project's own rows, from the sign-off run named below
+(`signoff run signoff/clibias.toml` in a fresh clone). The mirror array (dac_array) is drawn, and
+every bench simulates it from its capacitance extraction, so every row on the whole circuit
 (ilaser_vdd2 among them) is judged with the extracted array. The other blocks are schematics with
 estimated wire loads. Nothing comes from the Verilog-A model, which is not built yet. Rows marked
 pending stand in signoff/pending with their reason, and so does every part of the specification not
 built yet. The array's own configuration (signoff/dac_array.toml) adds DRC, LVS and the row
 array_ratio on the array alone. Outside CI, `make crossings` runs each block's shortest bench at the
 crossings of the corners; one miss stands there (Vdd1 rejection of -24.8 dB at ss with best-case
-passives, 85 C and Vdd1 2.375 V), listed in signoff/pending and described in the datasheet. The datasheet (doc/datasheet.md) has the figures at each corner and
-at the crossings of the corners.
+passives, 85 C and Vdd1 2.375 V), listed in signoff/pending and described in the datasheet. The
+datasheet (doc/datasheet.md) has the figures at each corner and at the crossings of the corners.
 
 The whole-circuit benches (main, wake, pd and iq) run the synthesised sequencer netlist through
 ngspice's d_cosim in Icarus rather than as the kit's transistor-level cells, which took about
