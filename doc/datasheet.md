@@ -190,8 +190,9 @@ spreading into the tap. The worst copy sees 0.47 mV. The reference's own line dr
 its 100 uA, which works against the units' drop.
 
 The array's own configuration (signoff/dac_array.toml) passes DRC with no violation and LVS with
-172 devices matched, and its row array_ratio (each group against 5 x 2^k times the reference,
-extracted) is 0.40, 0.36 and 0.47% at tt, ss_cold and ff_hot against 1%. The planted fault that
+172 devices matched, and its row array_ratio (each group against 5 x 2^k times the reference, on the
+extracted layout) is 0.40, 0.36 and 0.47% at tt, ss_cold and ff_hot against 1% (CI run of .ci/run in
+a fresh clone of commit 6c3d532). The planted fault that
 wires one unit of the 8 group to the 16 group's drain is caught by LVS.
 
 The benches simulate the array from Magic's extraction with each group of parallel fingers merged
