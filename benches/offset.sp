@@ -3,7 +3,7 @@ clibias offset: regulator error Vz - vrep with its laser, core with static input
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
 .param code = 14 vlr = 0 vknee = 1.0
-.options reltol = 1e-4
+.options reltol = 1e-4 rshunt = 1e12
 
 V1 vdd1 0 {vdd}
 V2 vdd2 0 {vdd2}

@@ -3,7 +3,7 @@ clibias psrr: rejection from Vdd1 to laser current, core with static inputs
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
 .param code = 4 vlr = 0 vknee = 1.0
-.options reltol = 1e-4
+.options reltol = 1e-4 rshunt = 1e12
 
 V1 vdd1 0 DC {vdd} AC 1
 V2 vdd2 0 {vdd2}

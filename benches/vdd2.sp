@@ -3,7 +3,7 @@ clibias vdd2: laser current over Vdd2 2.2 to 2.7 V, core with static inputs
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
 .param code = 4 vlr = 0 vknee = 1.0
-.options reltol = 1e-4
+.options reltol = 1e-4 rshunt = 1e12
 
 V1 vdd1 0 {vdd}
 V2 vdd2 0 2.2

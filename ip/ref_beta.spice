@@ -1,22 +1,24 @@
 * ref_beta: beta-multiplier reference with a CTAT branch and cascoded outputs (vdd1)
 .subckt ref_beta vdd1 vss en en_b ip_dac ip_rep ip_amp ip_sink in_amp
 * beta multiplier core, about 12.5 uA rising with temperature
-XM3 m3 a vdd1 vdd1 sg13_hv_pmos w=10u l=2u
-XM3c t b m3 vdd1 sg13_hv_pmos w=10u l=1u
+XM3 m3 a vdd1 vdd1 sg13_hv_pmos w=20u l=2u  ; wide for a low Vdsat at 2.375 V and 20 uA
+XM3c t b m3 vdd1 sg13_hv_pmos w=20u l=1u
 XRn t q vss rppd w=1u l=115.4u
 XM1 q q vss vss sg13_hv_nmos w=10u l=2u
-XM4 m4 a vdd1 vdd1 sg13_hv_pmos w=10u l=2u
-XM4c a b m4 vdd1 sg13_hv_pmos w=10u l=1u  ; self-biased cascode, b = a - I*Rp
-XRp a b vss rppd w=1u l=115.4u
+XM4 m4 a vdd1 vdd1 sg13_hv_pmos w=20u l=2u
+XM4c a b m4 vdd1 sg13_hv_pmos w=20u l=1u  ; self-biased cascode, b = a - I*Rp
+* Rp keeps b high enough for M2c and M5c at 2.375 V with best-case rppd (20 uA),
+* and low enough for M4 at worst-case rppd
+XRp a b vss rppd w=1u l=95u
 XM2c b t n2 vss sg13_hv_nmos w=10u l=1u
 XM2 n2 q s2 vss sg13_hv_nmos w=10u l=2u m=4  ; 4x M1
 XRs s2 vss vss rppd w=1u l=29.23u  ; sets the core current
 
 * CTAT branch, Vbe(Q1) over Rc, about 13 uA
-XM5 m5 a vdd1 vdd1 sg13_hv_pmos w=5u l=2u
-XM5c c b m5 vdd1 sg13_hv_pmos w=5u l=1u
+XM5 m5 a vdd1 vdd1 sg13_hv_pmos w=10u l=2u
+XM5c c b m5 vdd1 sg13_hv_pmos w=10u l=1u  ; saturated while b > c - |Vtp|
 XQ1 c bq vss vss npn13G2 Nx=1
-XM6 sb c bq vss sg13_hv_nmos w=10u l=2u
+XM6 sb c bq vss sg13_hv_nmos w=20u l=2u  ; wide: low Vgs keeps c down for M5c
 XRc bq vss vss rppd w=1u l=205.8u
 XCc c vss cap_cmim w=10u l=10u  ; loop compensation
 
@@ -27,12 +29,14 @@ XM7 n7 q vss vss sg13_hv_nmos w=5u l=2u
 * sum diode, 4 units of 5 uA, cascode gate sb = sa - I*Rps
 XPs ms sa vdd1 vdd1 sg13_hv_pmos w=5u l=2u m=4
 XPsc sa sb ms vdd1 sg13_hv_pmos w=5u l=1u m=4
-XRps sa sb vss rppd w=1u l=57.69u
+XRps sa sb vss rppd w=1u l=62u  ; Ps and the O*1 saturated at 2.375 V; M6 below it at -20 C
 * Csa and Csb hold the output gates to vdd1 at high frequency, for supply rejection.
 XCsa sa vdd1 cap_cmim w=23u l=23u
 XCsb sb vdd1 cap_cmim w=23u l=23u
 
 * cascoded outputs, 5 uA a unit
+* The cascodes stay narrow: their drain junctions to the vdd1 well inject supply ripple
+* into the outputs at MHz, and the knee steps turn ip_rep's ripple into vrep.
 XOd1 od sa vdd1 vdd1 sg13_hv_pmos w=5u l=2u m=20  ; ip_dac 100 uA
 XOd2 ip_dac sb od vdd1 sg13_hv_pmos w=5u l=1u m=20
 XOr1 or sa vdd1 vdd1 sg13_hv_pmos w=5u l=2u m=2

@@ -2,13 +2,15 @@
 .subckt vzdrive vdd1 vss gate vz cath ip_sink en en_b bias bias_b
 
 * pass device
-Xm0 vz gate vdd1 vdd1 sg13_hv_pmos w=300u l=0.7u ng=30
+* 1.3 um length: the output conductance is the ripple path from vdd1 into vz above the
+* loop's crossover, worst at Vdd1 2.375 V with vz at 1.78 V (7.5 mV/V at 4 MHz with 0.7 um)
+Xm0 vz gate vdd1 vdd1 sg13_hv_pmos w=560u l=1.3u ng=56
 
 * gate pre-set while disabled
 * Half of M0 as a diode shares the amplifier's output sink with its second stage, so the
 * gate is drawn down toward threshold (M0 up to about 0.1 mA) instead of waiting at vdd1.
 * Slewing the 40 pF gate through the dead band would otherwise cost 0.2 us with the loop open.
-Xpre pre pre vdd1 vdd1 sg13_hv_pmos w=150u l=0.7u ng=15
+Xpre pre pre vdd1 vdd1 sg13_hv_pmos w=280u l=1.3u ng=28
 Xpsw gate en pre vdd1 sg13_hv_pmos w=4u l=0.4u
 
 * gate held to vdd1 above the loop's crossover, 4 x 8 pF
