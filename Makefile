@@ -7,11 +7,12 @@ PYTHON ?= python3
 
 SIM_AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: all sim test pytest signoff plots model-fit sweep-rejection clean
+.PHONY: all sim test pytest signoff plots model-fit sweep-rejection sim-cells clean
 
 all: seq pex
 
 include mk/seq.mk
+include mk/flow.mk
 include mk/layout.mk
 include mk/crossings.mk
 
@@ -42,8 +43,21 @@ plots: seq pex
 	$(PYTHON) tools/plot_curves.py --vdd2 $(PLOT_RUNS)/vdd2/tt --psrr $(PLOT_RUNS)/psrr/tt \
 	  --wake "2 mA=$(WAKE_RUNS)/tt_code_4.0" "12 mA=$(WAKE_RUNS)/tt_code_24.0"
 
-model-fit sweep-rejection:
+model-fit:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+# whole circuit with the sequencer as transistor-level cells, woken once at tt; outside CI
+sim-cells: seq pex flow
+	signoff sim benches/cells.toml wake_cells --corner tt --at code=24 --out build/sim-cells
+
+# rejection at every code and both knees, at the three corners; outside CI
+SWEEP_DIR := build/sweep-rejection
+SWEEP_RUN ?= make sweep-rejection on $(shell git describe --always --dirty 2>/dev/null || echo "a tree outside git")
+sweep-rejection: seq pex
+	signoff sim $(CONFIG) psrr --corner tt,ss_cold,ff_hot --samples 0 --at cstep=1 --out $(SWEEP_DIR)
+	cd $(SWEEP_DIR)/spec/psrr && $(PYTHON) $(CURDIR)/tools/sweep_table.py \
+	  tt=$$(echo tt_cstep_*)/run.log ss_cold=$$(echo ss_cold_cstep_*)/run.log \
+	  ff_hot=$$(echo ff_hot_cstep_*)/run.log --run "$(SWEEP_RUN)" -o ../../table.md
 
 clean:
 	rm -rf build spec

@@ -3,6 +3,9 @@ clibias psrr: rejection from Vdd1 to laser current, core with static inputs
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
 .param code = 4 vlr = 0 vknee = 1.0
+* codes 4 to 24 in steps of cstep (make sweep-rejection sets 1)
+.param cstep = 10
+.csparam cstep = {cstep}
 .options reltol = 1e-4 rshunt = 1e12
 
 V1 vdd1 0 DC {vdd} AC 1
@@ -24,7 +27,8 @@ foreach knee 1.0 1.3
     alterparam vlr = 60
   end
   alterparam vknee = $knee
-  foreach c 4 14 24
+  set c = 4
+  dowhile $c <= 24
     alterparam code = $c
     reset
     op
@@ -43,6 +47,8 @@ foreach knee 1.0 1.3
     if at100 > $worst100
       set worst100 = $&at100
     end
+    let cnext = $c + cstep
+    set c = $&cnext
   end
 end
 echo "psrr_db = $worst"

@@ -13,10 +13,6 @@ Xlaser an cath laser vknee = {vknee}
 Xcore vdd1 vdd2 vddl 0 cath vz vz en_ref_l en_mir_l en_reg_l
 + b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_core
 
-* Rt's value at this corner, from a resistor drawn as vzdrive's
-Irt 0 rtp 1m
-Xrtp rtp 0 0 rppd w=20u l=3.6u
-
 * thermal voltage and knee at the bench temperature, for the laser's forward voltage
 * The DAC current is the laser's less the stray current, which is the sink's less M0's.
 Bvt vtn 0 V = 8.617e-5 * (temper + 273.15)
@@ -38,7 +34,7 @@ foreach knee 1.0 1.3
     let isink = @n.xcore.xdrv.xns.nsg13_hv_nmos[ids]
     let im0 = @n.xcore.xdrv.xm0.nsg13_hv_pmos[ids]
     let idac = i(Vil) - isink + im0
-    let rt = v(rtp) / 1m
+    let rt = @n.xcore.xdrv.xrt.nr1[r_dc]
     let vt = v(vtn)
     let vf = v(vkn) + 0.2 * vt * ln(idac / 6m) + 20 * idac
     let err = v(vdd2) - v(xcore.vrep) - vf

@@ -22,7 +22,7 @@ Xs2 n3 v2 n2 vdd2 sg13_hv_pmos w=800u l=0.4u ng=80
 Xs1 n2 v1 n1 vdd2 sg13_hv_pmos w=800u l=0.4u ng=80
 Xs0 n1 v0 top vdd2 sg13_hv_pmos w=800u l=0.4u ng=80
 
-* multiplier, 1.000 V at 27 C falling 2.0 mV/K
+* multiplier, 1.000 V at 27 C falling about 1.9 mV/K
 * four transistors share the bias, a low current density for the steeper tempco
 Xq1 top base low vss npn13G2 Nx=10
 Xq2 top base low vss npn13G2 Nx=10

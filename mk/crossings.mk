@@ -30,14 +30,14 @@ CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach condition,$(CROSS_CONDI
   $(foreach condition,$(CROSS_SWEPT),$(CROSS_DIR)/vdd2/$(condition)/rc)
 
 CROSS_INPUTS := $(CROSS_CONFIG) $(wildcard ip/*.spice benches/*.sp benches/lib/*.spice) \
-  build/seq/seq.spice build/seq/seq.vvp build/extracted/dac_array_merged.spice
+  build/seq/seq.vvp build/extracted/dac_array_merged.spice
 
 cross_word = $(word $(1),$(subst _, ,$(notdir $(2))))
 
 .PHONY: crossings crossings-runs
 
 # A sub-make holds the simulations to CROSS_JOBS whatever -j the caller gave.
-crossings: build/seq/seq.spice build/seq/seq.vvp build/extracted/dac_array_merged.spice
+crossings: build/seq/seq.vvp build/extracted/dac_array_merged.spice
 	$(MAKE) -f mk/crossings.mk -j $(CROSS_JOBS) crossings-runs
 	$(PYTHON) tools/cross_table.py $(dir $(CROSS_RUNS)) --config $(CROSS_CONFIG) \
 	  --limits signoff/clibias.toml --run "$(CROSS_RUN)" -o $(CROSS_DIR)/table.md

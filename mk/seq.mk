@@ -1,20 +1,16 @@
-# Sequencer: synthesis to sg13g2_stdcell and its transistor-level netlist
+# Sequencer: synthesis to sg13g2_stdcell and its gate-level model for d_cosim
 
 SEQ_DIR     := build/seq
 SEQ_CELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQ_LIBERTY := $(SEQ_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-SEQ_SPICE   := $(SEQ_CELLS)/spice/sg13g2_stdcell.spice
 
 .PHONY: seq
-seq: $(SEQ_DIR)/seq.v $(SEQ_DIR)/seq.spice $(SEQ_DIR)/seq.vvp
+seq: $(SEQ_DIR)/seq.v $(SEQ_DIR)/seq.vvp
 
 # abc hangs with a long TMPDIR or no TERM
 $(SEQ_DIR)/seq.v: rtl/seq.sv scripts/seq.tcl
 	@mkdir -p $(SEQ_DIR)
-	TMPDIR=/tmp TERM=$${TERM:-dumb} yosys -q -l $(SEQ_DIR)/yosys.log -c scripts/seq.tcl
-
-$(SEQ_DIR)/seq.spice: $(SEQ_DIR)/seq.v tools/vlog2spice.py
-	python3 tools/vlog2spice.py $< $(SEQ_SPICE) --liberty $(SEQ_LIBERTY) -o $@
+	SEQ_DIR=$(SEQ_DIR) TMPDIR=/tmp TERM=$${TERM:-dumb} yosys -q -l $(SEQ_DIR)/yosys.log -c scripts/seq.tcl
 
 # gate-level model for d_cosim, on the kit's cell models
 # Icarus parses specify blocks even under -gno-specify and prints a "sorry" for each ifnone

@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
-// Power-up sequencer of the bias macro. Power-down (pd) or reset clears every enable at once;
-// on release a two-flop synchroniser starts the reference, and counted waits then enable the
-// mirror with its code bits, the regulator, and finally ready. The enables form a thermometer
-// of flops, so each output comes straight from a register and never glitches.
+// Power-up sequencer of the bias macro. Power-down (pd) or reset clears every enable and the
+// DAC bits at once, and on release a two-flop synchroniser starts the reference, after which
+// counted waits enable the mirror with its bits, the regulator and finally ready. While the
+// mirror is on, the bits register the code clamped to 4..24, so a new code reaches them at the
+// next edge. Every output comes straight from a flop and cannot glitch.
 module seq #(
     parameter int RefWait = 22,  // 0.44 us at 50 MHz
     parameter int MirWait = 26,  // 0.52 us
@@ -25,12 +26,14 @@ module seq #(
   localparam int MaxWait = (RefWait > MirWait) ? ((RefWait > RegWait) ? RefWait : RegWait)
                                                : ((MirWait > RegWait) ? MirWait : RegWait);
   localparam int CountBits = $clog2(MaxWait);
+  localparam logic [4:0] MinCode = 5'd4;
+  localparam logic [4:0] MaxCode = 5'd24;
 
   logic                 clear_n;
   logic [1:0]           sync;
-  logic [3:0]           stage;
-  logic [CountBits-1:0] count;
-  logic [4:0]           code_q;
+  logic [3:0]           stage, stage_next;
+  logic [CountBits-1:0] count, count_next;
+  logic [4:0]           code_clamped;
 
   // pd clears asynchronously and only its release is synchronised
   assign clear_n = rst_n & ~pd;
@@ -41,40 +44,54 @@ module seq #(
   end
 
   // stage: en_ref, en_mir, en_reg, ready
-  always_ff @(posedge clk or negedge clear_n) begin
-    if (!clear_n) begin
-      stage <= '0;
-      count <= '0;
-    end else if (!stage[0]) begin
+  always_comb begin
+    stage_next = stage;
+    count_next = count;
+    if (!stage[0]) begin
       if (sync[1]) begin
-        stage[0] <= 1'b1;
-        count    <= CountBits'(RefWait - 1);
+        stage_next[0] = 1'b1;
+        count_next    = CountBits'(RefWait - 1);
       end
     end else if (!stage[3]) begin
       if (count == '0) begin
-        stage <= {stage[2:0], 1'b1};
-        count <= stage[1] ? CountBits'(RegWait - 1) : CountBits'(MirWait - 1);
+        stage_next = {stage[2:0], 1'b1};
+        count_next = stage[1] ? CountBits'(RegWait - 1) : CountBits'(MirWait - 1);
       end else begin
-        count <= count - 1'b1;
+        count_next = count - 1'b1;
       end
     end
   end
 
-  // code and knee inputs
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      code_q <= '0;
-      vlr_q  <= '0;
+  // code clamp
+  always_comb begin
+    if (code < MinCode) code_clamped = MinCode;
+    else if (code > MaxCode) code_clamped = MaxCode;
+    else code_clamped = code;
+  end
+
+  // We register the bits from the mirror's next state, so they rise on the same edge as en_mir
+  // rather than through a gate on two flop outputs that could glitch.
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      stage <= '0;
+      count <= '0;
+      bits  <= '0;
     end else begin
-      code_q <= code;
-      vlr_q  <= vlr;
+      stage <= stage_next;
+      count <= count_next;
+      bits  <= stage_next[1] ? code_clamped : '0;
     end
+  end
+
+  // knee code
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) vlr_q <= '0;
+    else vlr_q <= vlr;
   end
 
   assign en_ref = stage[0];
   assign en_mir = stage[1];
   assign en_reg = stage[2];
   assign ready  = stage[3];
-  assign bits   = code_q & {5{stage[1]}};
 
 endmodule

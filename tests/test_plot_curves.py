@@ -31,5 +31,10 @@ def test_ragged_or_empty_fails(tmp_path):
 
 
 def test_missing_folder_fails(tmp_path):
-    assert pc.main(["--vdd2", str(tmp_path / "none"), "--psrr", str(tmp_path),
+    assert pc.main(["--vdd2", f"tt={tmp_path / 'none'}", "--psrr", str(tmp_path),
+                    "--wake", f"a={tmp_path}", "--out", str(tmp_path / "img")]) == 1
+
+
+def test_argument_without_label_fails(tmp_path):
+    assert pc.main(["--vdd2", str(tmp_path), "--psrr", str(tmp_path),
                     "--wake", f"a={tmp_path}", "--out", str(tmp_path / "img")]) == 1

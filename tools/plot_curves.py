@@ -44,11 +44,19 @@ def finish(fig, axis, xlabel, ylabel, out):
     fig.savefig(out, dpi=110)
 
 
-def plot_vdd2(folder, out):
-    fig, axis = plt.subplots(figsize=(5, 3.4))
-    for label, style, (vdd2, current, *_) in knee_code_curves(folder, "vdd2"):
-        axis.plot(vdd2, [100 * (i / current[0] - 1) for i in current], style, label=label)
-    finish(fig, axis, "Vdd2 (V)", "laser current change (%)", out)
+def plot_vdd2(folders, out):
+    fig, axes = plt.subplots(1, len(folders), figsize=(3.2 * len(folders), 3.4), sharey=True,
+                             squeeze=False)
+    for axis, (corner, folder) in zip(axes[0], folders):
+        for label, style, (vdd2, current, *_) in knee_code_curves(folder, "vdd2"):
+            axis.plot(vdd2, [100 * (i / current[0] - 1) for i in current], style, label=label)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("Vdd2 (V)")
+        axis.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("laser current change (%)")
+    axes[0][-1].legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
 
 
 def plot_psrr(folder, out):
@@ -76,9 +84,21 @@ def plot_wake(folders, out):
     fig.savefig(out, dpi=110)
 
 
+def pairs(items):
+    """LABEL=FOLDER arguments as (label, folder)."""
+    result = []
+    for item in items:
+        label, sep, folder = item.partition("=")
+        if not sep or not label or not folder:
+            raise ValueError(f"'{item}' is not LABEL=FOLDER")
+        result.append((label, folder))
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vdd2", required=True, help="run folder of the vdd2 bench")
+    parser.add_argument("--vdd2", nargs="+", required=True,
+                        help="CORNER=FOLDER of vdd2 runs")
     parser.add_argument("--psrr", required=True, help="run folder of the psrr bench")
     parser.add_argument("--wake", nargs="+", required=True, help="LABEL=FOLDER of wake runs")
     parser.add_argument("--out", default="doc/img")
@@ -86,9 +106,9 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        plot_vdd2(args.vdd2, out / "vdd2.png")
+        plot_vdd2(pairs(args.vdd2), out / "vdd2.png")
         plot_psrr(args.psrr, out / "psrr.png")
-        plot_wake([item.split("=", 1) for item in args.wake], out / "wake.png")
+        plot_wake(pairs(args.wake), out / "wake.png")
     except (OSError, ValueError) as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1

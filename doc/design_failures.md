@@ -119,16 +119,33 @@ run says so.
 
 - **Rejection -24.8 dB at ss, best-case passives, 85 C and Vdd1 2.375 V.** A crossing of the
   corners (make crossings on the circuit of 0633bf4, schematic with the extracted array). The first
-  circuit held -31.1 dB there. At DC the reference's core cascode M2c and its CTAT branch's cascode
-  M5c leave saturation at this Vdd1, so the reference current moves 1.6%/V (0.2%/V at Vdd1
-  2.625 V), and the knee steps turn it into 6 mV/V of vrep at the 1.3 V knee (a development run of
-  the reference and replica alone). At Vdd2 2.7 V a second peak, -26.4 dB near 4 MHz at code 4
-  with the 1.0 V knee, comes from the Vz path and is not explained yet.
-  First attempt: the core's cascode resistor Rp from 115.4 to 90 um, which raises the cascode
-  gate. M2c returned to saturation and the DC sensitivity fell to 0.78%/V, with the nominal
-  currents unchanged. The crossing then read -31.5 dB at Vdd2 2.2 V but -26.3 dB at 2.7 V (the
-  4 MHz peak), and M5c stayed out of saturation, so it was not taken. Open, listed in
-  signoff/pending.
+  circuit held -31.1 dB there. Two paths add up at this condition.
+  At DC the reference's core cascode M2c and its CTAT branch's cascode M5c leave saturation. The
+  best-case rppd raises the beta multiplier's current to 20 uA, whose drop in Rp pulls the cascode
+  gate b down to 0.61 V, while M5c needs b above c less |Vtp| (c is 1.69 V). The reference current
+  then moves 1.8%/V, and the knee steps turn it into vrep at the 1.3 V knee (laser current
+  3.4%/V at code 4, an operating-point run of the whole core at that condition).
+  Above the loop's crossover, M0's output conductance carries Vdd1 into Vz. With Vdd2 at 2.7 V and
+  the 1.0 V knee, Vz sits at 1.78 V and M0 has 0.59 V across it, and Vz took 7.5 mV/V at 4 MHz
+  (-26.4 dB at code 4).
+  First attempt: Rp from 115.4 to 90 um, which raises b. M2c returned to saturation and the DC
+  sensitivity halved, but M5c stayed out and the 4 MHz peak stayed (-31.5 dB at Vdd2 2.2 V,
+  -26.3 dB at 2.7 V). Not taken.
+  Second attempt: the core's PMOS twice as wide (M3, M4, M3c, M4c 20 um, M5 and M5c 10 um) for a
+  lower Vdsat, Rp 95 um, M6 twice as wide so that c falls, and the sum and output cascodes twice
+  as wide. Every reference device was then saturated by at least 39 mV at six conditions (tt, the
+  locked extremes and three crossings), and the laser's DC sensitivity at the crossing fell to
+  0.55%/V. The crossing read -31.3 dB at Vdd2 2.2 V, but at the locked corners the rejection lost
+  1.8 dB (-32.2 dB at ff_hot) to a bump from 100 kHz to 3 MHz at the 1.3 V knee: the wider output
+  cascodes' drain junctions to the vdd1 well inject ripple into ip_rep, which the knee steps
+  carry into vrep. Not taken.
+  Third attempt, taken: the output cascodes back at 5 um with Rps 62 um for the same saturation
+  margin, and M0 at 1.3 um instead of 0.7 um (560 um wide, so the same overdrive) for a lower
+  output conductance, with the feedforward capacitor unchanged. M0 at 1 um needed a 4.6 um
+  feedforward capacitor at the crossing, which then overcancelled at tt and ss_cold (-28.8 dB).
+  The crossing now reads -31.7 dB (Vdd2 2.2 V) and -31.8 dB (2.7 V), and the locked corners
+  -33.0 dB at worst (ff_hot), with the phase margin at 64.7 deg and wake-up at 1.63 us (signoff
+  sim of the psrr, loop and wake benches on 49473dd, schematic with the extracted array).
 
 ## Logic interface
 
@@ -149,3 +166,12 @@ run says so.
 - **d_cosim after reset.** A control-section `reset` re-creates the co-simulation with no ports, and
   a second d_cosim instance in one run gets none either. Benches with the sequencer run one
   transient and one sequencer.
+
+- **Operating points slow at ss_cold.** An operating point of the whole core took 27 s at ss_cold
+  and 5 s at tt, with the same 1,700 to 2,700 Newton iterations. Sparse 1.3's factor time grew
+  twentyfold at -20 C, where the floating inner nodes of the off stacks leave the matrix nearly
+  singular, and the 30 offset samples at ss_cold were a third of CI's time. The benches that
+  take operating points or small-signal runs (offset, stray, vdd2, psrr, loop) now set the same
+  1 Tohm node shunt as the whole-circuit benches, which brings ss_cold to 6 s and moves the
+  offset by 0.01 uV. KLU gave the same speed and the same values, but the kit's own notes warn
+  that it does not suit every analysis, so it is not used.
