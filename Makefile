@@ -7,12 +7,13 @@ PYTHON ?= python3
 
 SIM_AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: all sim test pytest signoff plots model-fit sweep-rejection sim-cells clean
+.PHONY: all sim test pytest signoff plots sweep-rejection sim-cells clean
 
 all: seq pex
 
 include mk/seq.mk
 include mk/flow.mk
+include mk/model.mk
 include mk/layout.mk
 include mk/crossings.mk
 
@@ -34,17 +35,19 @@ signoff: seq pex
 
 test: seq pytest signoff
 
-# the plots in doc/img, from the typical corner
-PLOT_RUNS := build/signoff/clibias.sim.vdd2+psrr/spec
+# the plots in doc/img: Vdd2 at the three corners, the rest at the typical corner
 WAKE_RUNS := build/signoff/clibias.sim.wake/spec/wake
+MODEL_RUNS := build/signoff/clibias.sim.model/spec/model
 plots: seq pex
-	signoff sim $(CONFIG) vdd2 psrr --corner tt --samples 0
+	signoff sim $(CONFIG) vdd2 --corner tt,ss_cold,ff_hot --samples 0
+	signoff sim $(CONFIG) psrr --corner tt
 	signoff sim $(CONFIG) wake --corner tt --at code=4,24
-	$(PYTHON) tools/plot_curves.py --vdd2 $(PLOT_RUNS)/vdd2/tt --psrr $(PLOT_RUNS)/psrr/tt \
-	  --wake "2 mA=$(WAKE_RUNS)/tt_code_4.0" "12 mA=$(WAKE_RUNS)/tt_code_24.0"
-
-model-fit:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) tools/plot_curves.py \
+	  --vdd2 $(foreach corner,tt ss_cold ff_hot,$(corner)=build/signoff/clibias.sim.vdd2/spec/vdd2/$(corner)) \
+	  --psrr build/signoff/clibias.sim.psrr/spec/psrr/tt \
+	  --wake "2 mA=$(WAKE_RUNS)/tt_code_4.0" "12 mA=$(WAKE_RUNS)/tt_code_24.0" \
+	  --model $(MODEL_RUNS)/tt/comparison.csv
 
 # whole circuit with the sequencer as transistor-level cells, woken once at tt; outside CI
 sim-cells: seq pex flow

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Plots of the main curves from the data files that the vdd2, psrr and wake benches write."""
+"""Plots of the main curves from the data files that the vdd2, psrr, wake and model benches write."""
 
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -84,6 +85,47 @@ def plot_wake(folders, out):
     fig.savefig(out, dpi=110)
 
 
+def read_comparison(path):
+    """Rows of the model bench's comparison of model and transistors over Vdd2."""
+    needed = ("vknee", "code", "vdd2", "ilaser_transistors", "ilaser_model")
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not set(needed) <= set(reader.fieldnames):
+            raise ValueError(f"{path}: header lacks {', '.join(needed)}")
+        try:
+            rows = [{name: float(row[name]) for name in needed} for row in reader]
+        except (TypeError, ValueError):
+            raise ValueError(f"{path}: not a table of numbers") from None
+    if not rows:
+        raise ValueError(f"{path}: no rows")
+    return rows
+
+
+def plot_model(path, out):
+    rows = read_comparison(path)
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.6), sharex=True)
+    curves = sorted({(row["vknee"], row["code"]) for row in rows})
+    for knee, code in curves:
+        points = sorted((row["vdd2"], row["ilaser_transistors"], row["ilaser_model"])
+                        for row in rows if (row["vknee"], row["code"]) == (knee, code))
+        vdd2 = [point[0] for point in points]
+        style = "-" if knee < 1.15 else "--"
+        label = f"{0.5 * code:g} mA, knee {knee:.1f} V"
+        line, = top.plot(vdd2, [1e3 * point[1] for point in points], style, label=label)
+        top.plot(vdd2, [1e3 * point[2] for point in points], "o", color=line.get_color(),
+                 markersize=3)
+        bottom.plot(vdd2, [100 * (point[2] - point[1]) / 12e-3 for point in points], style,
+                    color=line.get_color())
+    top.set_ylabel("laser current (mA)")
+    bottom.set_ylabel("model - transistors (% of 12 mA)")
+    bottom.set_xlabel("Vdd2 (V); lines transistors, dots model")
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    top.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+
+
 def pairs(items):
     """LABEL=FOLDER arguments as (label, folder)."""
     result = []
@@ -101,6 +143,7 @@ def main(argv=None):
                         help="CORNER=FOLDER of vdd2 runs")
     parser.add_argument("--psrr", required=True, help="run folder of the psrr bench")
     parser.add_argument("--wake", nargs="+", required=True, help="LABEL=FOLDER of wake runs")
+    parser.add_argument("--model", required=True, help="comparison.csv of a model run")
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -109,6 +152,7 @@ def main(argv=None):
         plot_vdd2(pairs(args.vdd2), out / "vdd2.png")
         plot_psrr(args.psrr, out / "psrr.png")
         plot_wake(pairs(args.wake), out / "wake.png")
+        plot_model(args.model, out / "model.png")
     except (OSError, ValueError) as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,38 @@
+model comparison: laser current over Vdd2 on the Verilog-A model
+.include $SIGNOFF_HEADER
+.include $MODEL_CARD
+.include $ROOT/benches/lib/laser.spice
+.include $ROOT/benches/lib/core_drive.spice
+.param code = 4 vlr = 0 vknee = 1.0
+
+V1 vdd1 0 {vdd}
+V2 vdd2 0 2.2
+VL vddl 0 {vddl}
+Vil vdd2 an 0
+.save i(Vil)
+Xlaser an cath laser vknee = {vknee}
+Nclibias vdd1 vdd2 vddl 0 cath vz en_ref_l en_mir_l en_reg_l
++ b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_fit
+
+.control
+pre_osdi $OSDI
+set wr_singlescale
+set wr_vecnames
+foreach knee 1.0 1.3
+  if $knee = 1.0
+    alterparam vlr = 0
+  else
+    alterparam vlr = 60
+  end
+  alterparam vknee = $knee
+  foreach c 4 14 24
+    alterparam code = $c
+    reset
+    destroy all
+    dc V2 2.2 2.7 0.1
+    let ilaser = i(Vil)
+    wrdata model-k{$knee}-c{$c}.txt ilaser
+  end
+end
+.endc
+.end

@@ -116,51 +116,46 @@ transistors, each with the opposite extreme of resistors, capacitors and HBT, at
 and the locked pairs at their other temperature, each with Vdd1 and Vdd2 at both ends (`make
 crossings`).
 
-The run was `make crossings` on the circuit of commit 0633bf4 (development run, 8 jobs), with the
-mirror array from its extraction and the other blocks from their schematics. Bold figures miss the
-specification's limit. vddl follows the process as in the locked corners (1.08 V at ss, 1.32 V at
-ff), and the vdd2 bench sweeps Vdd2 itself, so its figure repeats for both Vdd2 columns.
+The run was `make crossings` on the circuit of commit 49473dd (development run, 6 jobs, about
+3.3 CPU-hours), with the mirror array from its extraction and the other blocks from their
+schematics. vddl follows the process as in the locked corners (1.08 V at ss, 1.32 V at ff), and the
+vdd2 bench sweeps Vdd2 itself, so its figure repeats for both Vdd2 columns.
 
 | Corner | Temp (C) | Vdd1 (V) | Vdd2 (V) | start.t_start_us | dac.sat_pct | vdd2.di_pct | loop.pm_deg | psrr.psrr_db | offset.vz_err_mv | pd.i_pd_ua | stray.sink_margin_ma |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | limit | | | | at most 1 us | at least 99 % | at most 3 % | at least 45 deg | at most -30 dB | -25 to 25 mV | at most 5 uA | at least 0.2 mA |
-| worst | | | | 0.3181 | 99.35 | 0.5338 | 63.21 | **-24.82 miss** | -0.03371 | 0.3833 | 0.632 |
-| ff_bcs | -20 | 2.375 | 2.2 | 0.2031 | 99.46 | 0.4718 | 63.59 | -35.01 | -0.02289 | 0.2999 | 1.188 |
-| ff_bcs | -20 | 2.375 | 2.7 | 0.2031 | 99.46 | 0.4718 | 63.25 | -34.99 | -0.02277 | 0.3 | 1.236 |
-| ff_bcs | -20 | 2.625 | 2.2 | 0.1971 | 99.46 | 0.4729 | 63.6 | -35.98 | -0.02244 | 0.3831 | 1.186 |
-| ff_bcs | -20 | 2.625 | 2.7 | 0.1971 | 99.46 | 0.4729 | 63.21 | -36 | -0.02232 | 0.3833 | 1.235 |
-| ff_wcs | -20 | 2.375 | 2.2 | 0.2654 | 99.47 | 0.2597 | 69.11 | -35.62 | -0.02203 | 0.2999 | 0.6384 |
-| ff_wcs | -20 | 2.375 | 2.7 | 0.2654 | 99.47 | 0.2597 | 68.63 | -35.71 | -0.02193 | 0.3 | 0.6872 |
-| ff_wcs | -20 | 2.625 | 2.2 | 0.2587 | 99.47 | 0.26 | 69.13 | -35.37 | -0.02165 | 0.3831 | 0.6381 |
-| ff_wcs | -20 | 2.625 | 2.7 | 0.2587 | 99.47 | 0.26 | 68.64 | -36.09 | -0.02155 | 0.3833 | 0.6873 |
-| ff_wcs | 85 | 2.375 | 2.2 | 0.2946 | 99.43 | 0.1755 | 70.63 | -33.76 | -0.03371 | 0.2214 | 0.6689 |
-| ff_wcs | 85 | 2.375 | 2.7 | 0.2946 | 99.43 | 0.1755 | 70.35 | -34.1 | -0.03353 | 0.2218 | 0.707 |
-| ff_wcs | 85 | 2.625 | 2.2 | 0.2865 | 99.43 | 0.1755 | 70.66 | -34.59 | -0.03324 | 0.28 | 0.6683 |
-| ff_wcs | 85 | 2.625 | 2.7 | 0.2865 | 99.43 | 0.1755 | 70.34 | -34.8 | -0.03306 | 0.2804 | 0.7068 |
-| ss_bcs | -20 | 2.375 | 2.2 | 0.2202 | 99.45 | 0.5314 | 64.47 | -32.07 | -0.0176 | 0.2462 | 1.108 |
-| ss_bcs | -20 | 2.375 | 2.7 | 0.2202 | 99.45 | 0.5314 | 64.16 | -32.04 | -0.0175 | 0.2463 | 1.155 |
-| ss_bcs | -20 | 2.625 | 2.2 | 0.2123 | 99.45 | 0.5338 | 64.48 | -35.93 | -0.01711 | 0.3196 | 1.106 |
-| ss_bcs | -20 | 2.625 | 2.7 | 0.2123 | 99.45 | 0.5338 | 64.12 | -35.96 | -0.01702 | 0.3197 | 1.153 |
-| ss_bcs | 85 | 2.375 | 2.2 | 0.2475 | 99.35 | 0.25 | 66.24 | **-24.82 miss** | -0.03061 | 0.1795 | 1.195 |
-| ss_bcs | 85 | 2.375 | 2.7 | 0.2475 | 99.35 | 0.25 | 66.31 | **-24.84 miss** | -0.03038 | 0.1796 | 1.229 |
-| ss_bcs | 85 | 2.625 | 2.2 | 0.2386 | 99.35 | 0.2505 | 66.22 | -33.83 | -0.02977 | 0.2308 | 1.188 |
-| ss_bcs | 85 | 2.625 | 2.7 | 0.2386 | 99.35 | 0.2505 | 66.07 | -33.95 | -0.02954 | 0.2309 | 1.222 |
-| ss_wcs | 85 | 2.375 | 2.2 | 0.3181 | 99.4 | 0.1877 | 71.94 | -33.2 | -0.02712 | 0.1795 | 0.6328 |
-| ss_wcs | 85 | 2.375 | 2.7 | 0.3181 | 99.4 | 0.1877 | 71.66 | -33.5 | -0.02694 | 0.1796 | 0.6698 |
-| ss_wcs | 85 | 2.625 | 2.2 | 0.3085 | 99.4 | 0.1877 | 71.98 | -34.4 | -0.02649 | 0.2308 | 0.632 |
-| ss_wcs | 85 | 2.625 | 2.7 | 0.3085 | 99.4 | 0.1877 | 71.67 | -34.6 | -0.02632 | 0.2309 | 0.6695 |
+| worst | | | | 0.3183 | 99.35 | 0.5348 | 62.36 | -31.69 | -0.03381 | 0.3833 | 0.6321 |
+| ff_bcs | -20 | 2.375 | 2.2 | 0.2024 | 99.46 | 0.4722 | 62.77 | -34.28 | -0.02294 | 0.2999 | 1.187 |
+| ff_bcs | -20 | 2.375 | 2.7 | 0.2023 | 99.46 | 0.4722 | 62.36 | -34.26 | -0.02283 | 0.3 | 1.235 |
+| ff_bcs | -20 | 2.625 | 2.2 | 0.195 | 99.46 | 0.4732 | 62.79 | -34.71 | -0.0225 | 0.3831 | 1.185 |
+| ff_bcs | -20 | 2.625 | 2.7 | 0.195 | 99.46 | 0.4732 | 62.36 | -35.03 | -0.02238 | 0.3833 | 1.234 |
+| ff_wcs | -20 | 2.375 | 2.2 | 0.2636 | 99.47 | 0.2597 | 68.46 | -33.81 | -0.02209 | 0.2999 | 0.6385 |
+| ff_wcs | -20 | 2.375 | 2.7 | 0.2636 | 99.47 | 0.2597 | 67.96 | -34.28 | -0.02198 | 0.3 | 0.6873 |
+| ff_wcs | -20 | 2.625 | 2.2 | 0.2563 | 99.47 | 0.2599 | 68.49 | -33.75 | -0.02171 | 0.3831 | 0.6382 |
+| ff_wcs | -20 | 2.625 | 2.7 | 0.2562 | 99.47 | 0.2599 | 67.98 | -33.91 | -0.02161 | 0.3833 | 0.6874 |
+| ff_wcs | 85 | 2.375 | 2.2 | 0.2936 | 99.43 | 0.1755 | 70.41 | -32.71 | -0.03381 | 0.2215 | 0.6689 |
+| ff_wcs | 85 | 2.375 | 2.7 | 0.2936 | 99.43 | 0.1755 | 70.1 | -32.86 | -0.03362 | 0.2218 | 0.7071 |
+| ff_wcs | 85 | 2.625 | 2.2 | 0.2844 | 99.43 | 0.1756 | 70.45 | -33.5 | -0.03334 | 0.28 | 0.6683 |
+| ff_wcs | 85 | 2.625 | 2.7 | 0.2844 | 99.43 | 0.1756 | 70.11 | -33.6 | -0.03316 | 0.2804 | 0.7069 |
+| ss_bcs | -20 | 2.375 | 2.2 | 0.2196 | 99.45 | 0.5334 | 63.62 | -31.8 | -0.01764 | 0.2462 | 1.106 |
+| ss_bcs | -20 | 2.375 | 2.7 | 0.2196 | 99.45 | 0.5334 | 63.23 | -31.79 | -0.01754 | 0.2463 | 1.153 |
+| ss_bcs | -20 | 2.625 | 2.2 | 0.2112 | 99.45 | 0.5348 | 63.64 | -35.01 | -0.01716 | 0.3196 | 1.104 |
+| ss_bcs | -20 | 2.625 | 2.7 | 0.2112 | 99.45 | 0.5348 | 63.23 | -35.02 | -0.01706 | 0.3197 | 1.152 |
+| ss_bcs | 85 | 2.375 | 2.2 | 0.248 | 99.35 | 0.2505 | 65.8 | -31.69 | -0.03068 | 0.1795 | 1.188 |
+| ss_bcs | 85 | 2.375 | 2.7 | 0.248 | 99.35 | 0.2505 | 65.62 | -31.79 | -0.03044 | 0.1796 | 1.222 |
+| ss_bcs | 85 | 2.625 | 2.2 | 0.2383 | 99.35 | 0.2507 | 65.82 | -32.92 | -0.02985 | 0.2308 | 1.185 |
+| ss_bcs | 85 | 2.625 | 2.7 | 0.2383 | 99.35 | 0.2507 | 65.56 | -32.99 | -0.02962 | 0.2309 | 1.22 |
+| ss_wcs | 85 | 2.375 | 2.2 | 0.3183 | 99.4 | 0.1876 | 71.75 | -32.3 | -0.02718 | 0.1795 | 0.6329 |
+| ss_wcs | 85 | 2.375 | 2.7 | 0.3183 | 99.4 | 0.1876 | 71.43 | -32.42 | -0.02701 | 0.1796 | 0.67 |
+| ss_wcs | 85 | 2.625 | 2.2 | 0.3076 | 99.4 | 0.1877 | 71.8 | -33.36 | -0.02657 | 0.2308 | 0.6321 |
+| ss_wcs | 85 | 2.625 | 2.7 | 0.3076 | 99.4 | 0.1877 | 71.46 | -33.45 | -0.0264 | 0.2309 | 0.6696 |
 
-Every block holds at every crossing except the rejection at slow transistors with best-case
-passives, 85 C and Vdd1 2.375 V, which reaches -24.8 dB against -30 dB (-32.1 dB at Vdd1
-2.625 V). Two things limit it there, both listed in signoff/pending. At DC the reference runs out
-of headroom: its core's NMOS cascode M2c and the CTAT branch's PMOS cascode M5c leave saturation,
-the reference current moves 1.6%/V with Vdd1 (0.2%/V at the same corner with Vdd1 2.625 V), and the
-knee steps turn that into 6 mV/V of replica voltage at the 1.3 V knee (a development run of the
-reference and replica alone). Near 4 MHz, at code 4 with the 1.0 V knee and Vdd2 2.7 V, the Vz path
-peaks at -26.4 dB. The first circuit held -31.1 dB or better at this corner (a crossing run of
-commit 12c9057); the class-A sink's bias and current have changed since, and the cause of the
-4 MHz peak has not been isolated. The same corner with worst-case passives holds at -33.2 dB.
-
+Every block holds at every crossing. The rejection is the closest, at -31.7 dB with slow
+transistors, best-case passives and Vdd1 at 2.375 V, at both temperatures. It was -24.8 dB there
+before the reference's cascodes were given the headroom for the larger current that best-case rppd
+brings, and before M0's length went from 0.7 to 1.3 um; the design-failure notes (Regulator) record the three
+attempts. What remains at that condition is the reference's ripple carried by the knee steps at
+the 1.3 V knee, from 100 kHz to 3 MHz.
 
 ## Layout
 
