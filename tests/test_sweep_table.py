@@ -87,5 +87,5 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_main_rejects_bad_argument(tmp_path):
-    with pytest.raises(SystemExit):
-        st.main(["just-a-path", "--run", "x", "-o", str(tmp_path / "t.md")])
+    assert st.main(["just-a-path", "--run", "x", "-o", str(tmp_path / "t.md")]) == 1
+    assert not (tmp_path / "t.md").exists()

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """DAC linearity over codes 4 to 24 from the bit weights of fitted models (fit.json of make model-fit)."""
 
-import argparse
 import json
 import math
 import sys
 from pathlib import Path
+
+import labelled_runs
 
 CODES = range(4, 25)
 BITS = 5
@@ -59,25 +60,8 @@ def make_table(fits, run_text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("fits", nargs="+", help="CORNER=FIT_JSON")
-    parser.add_argument("--run", required=True, help="the run that made the fits")
-    parser.add_argument("-o", "--output", required=True)
-    args = parser.parse_args(argv)
-    fits = []
-    for item in args.fits:
-        name, sep, path = item.partition("=")
-        if not sep or not name or not path:
-            parser.error(f"'{item}' is not CORNER=FIT_JSON")
-        fits.append((name, path))
-    try:
-        table = make_table(fits, args.run)
-    except LinearityError as error:
-        print(f"dac_linearity: {error}", file=sys.stderr)
-        return 1
-    Path(args.output).write_text(table)
-    print(table, end="")
-    return 0
+    return labelled_runs.table_main(argv, __doc__, "CORNER=FIT_JSON", make_table, LinearityError,
+                                    "dac_linearity")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import matplotlib
 
+import labelled_runs
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -45,6 +47,17 @@ def finish(fig, axis, xlabel, ylabel, out):
     fig.savefig(out, dpi=110)
 
 
+def finish_stack(fig, top, bottom, top_label, bottom_label, xlabel, out):
+    top.set_ylabel(top_label)
+    bottom.set_ylabel(bottom_label)
+    bottom.set_xlabel(xlabel)
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    top.legend(fontsize=6)
+    fig.tight_layout()
+    fig.savefig(out, dpi=110)
+
+
 def plot_vdd2(folders, out):
     fig, axes = plt.subplots(1, len(folders), figsize=(3.2 * len(folders), 3.4), sharey=True,
                              squeeze=False)
@@ -75,14 +88,8 @@ def plot_wake(folders, out):
         time = [t * 1e6 for t in columns[0]]
         top.plot(time, [i * 1e3 for i in columns[1]], label=label)
         bottom.plot(time, columns[3], label=label)
-    top.set_ylabel("laser current (mA)")
-    bottom.set_ylabel("Vz (V)")
-    bottom.set_xlabel("time (us), pd released at 0.2 us")
-    for axis in (top, bottom):
-        axis.grid(True, alpha=0.3)
-    top.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
+    finish_stack(fig, top, bottom, "laser current (mA)", "Vz (V)",
+                 "time (us), pd released at 0.2 us", out)
 
 
 def read_comparison(path):
@@ -116,25 +123,8 @@ def plot_model(path, out):
                  markersize=3)
         bottom.plot(vdd2, [100 * (point[2] - point[1]) / 12e-3 for point in points], style,
                     color=line.get_color())
-    top.set_ylabel("laser current (mA)")
-    bottom.set_ylabel("model - transistors (% of 12 mA)")
-    bottom.set_xlabel("Vdd2 (V); lines transistors, dots model")
-    for axis in (top, bottom):
-        axis.grid(True, alpha=0.3)
-    top.legend(fontsize=6)
-    fig.tight_layout()
-    fig.savefig(out, dpi=110)
-
-
-def pairs(items):
-    """LABEL=FOLDER arguments as (label, folder)."""
-    result = []
-    for item in items:
-        label, sep, folder = item.partition("=")
-        if not sep or not label or not folder:
-            raise ValueError(f"'{item}' is not LABEL=FOLDER")
-        result.append((label, folder))
-    return result
+    finish_stack(fig, top, bottom, "laser current (mA)", "model - transistors (% of 12 mA)",
+                 "Vdd2 (V); lines transistors, dots model", out)
 
 
 def main(argv=None):
@@ -149,9 +139,9 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     try:
-        plot_vdd2(pairs(args.vdd2), out / "vdd2.png")
+        plot_vdd2(labelled_runs.pairs(args.vdd2, "CORNER=FOLDER"), out / "vdd2.png")
         plot_psrr(args.psrr, out / "psrr.png")
-        plot_wake(pairs(args.wake), out / "wake.png")
+        plot_wake(labelled_runs.pairs(args.wake, "LABEL=FOLDER"), out / "wake.png")
         plot_model(args.model, out / "model.png")
     except (OSError, ValueError) as error:
         print(f"plot_curves: {error}", file=sys.stderr)

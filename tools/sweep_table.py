@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 """Rejection over every code and both knees, tabulated from psrr runs of make sweep-rejection."""
 
-import argparse
 import re
 import sys
 from pathlib import Path
+
+import labelled_runs
 
 LINE = re.compile(r"^vknee (?P<knee>\d+(?:\.\d+)?) code (?P<code>\d+): ilaser (?P<ilaser>\S+) A, "
                   r"worst to 10 MHz (?P<peak>\S+) dB, at 100 MHz (?P<at100>\S+) dB$")
 
 CODES = range(4, 25)
+LIMIT = -30.0
 KNEES = ("1.0", "1.3")
 
 
@@ -50,6 +52,10 @@ def read_log(path):
     return found
 
 
+def make_table_at_limit(runs, run_text):
+    return make_table(runs, LIMIT, run_text)
+
+
 def make_table(runs, limit, run_text):
     """Markdown table, a row a code, the worse knee at each corner, and the count of misses."""
     results = {name: read_log(path) for name, path in runs}
@@ -79,26 +85,8 @@ def make_table(runs, limit, run_text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", nargs="+", help="NAME=RUN_LOG for each corner")
-    parser.add_argument("--limit", type=float, default=-30.0)
-    parser.add_argument("--run", required=True, help="the run that made the logs")
-    parser.add_argument("-o", "--output", required=True)
-    args = parser.parse_args(argv)
-    runs = []
-    for item in args.runs:
-        name, sep, path = item.partition("=")
-        if not sep or not name or not path:
-            parser.error(f"'{item}' is not NAME=RUN_LOG")
-        runs.append((name, path))
-    try:
-        table, misses = make_table(runs, args.limit, args.run)
-    except SweepError as error:
-        print(f"sweep_table: {error}", file=sys.stderr)
-        return 1
-    Path(args.output).write_text(table)
-    print(table, end="")
-    return 0
+    return labelled_runs.table_main(argv, __doc__, "CORNER=RUN_LOG", make_table_at_limit,
+                                    SweepError, "sweep_table")
 
 
 if __name__ == "__main__":
