@@ -59,8 +59,8 @@ SWEEP_RUN ?= make sweep-rejection on $(shell git describe --always --dirty 2>/de
 sweep-rejection: seq pex
 	signoff sim $(CONFIG) psrr --corner tt,ss_cold,ff_hot --samples 0 --at cstep=1 --out $(SWEEP_DIR)
 	cd $(SWEEP_DIR)/spec/psrr && $(PYTHON) $(CURDIR)/tools/sweep_table.py \
-	  tt=$$(echo tt_cstep_*)/run.log ss_cold=$$(echo ss_cold_cstep_*)/run.log \
-	  ff_hot=$$(echo ff_hot_cstep_*)/run.log --run "$(SWEEP_RUN)" -o ../../table.md
+	  tt=tt_cstep_1.0/run.log ss_cold=ss_cold_cstep_1.0/run.log ff_hot=ff_hot_cstep_1.0/run.log \
+	  --run "$(SWEEP_RUN)" -o ../../table.md
 
 clean:
 	rm -rf build spec

@@ -89,3 +89,11 @@ def test_missing_log_fails(tmp_path):
 def test_main_rejects_bad_argument(tmp_path):
     assert st.main(["just-a-path", "--run", "x", "-o", str(tmp_path / "t.md")]) == 1
     assert not (tmp_path / "t.md").exists()
+
+
+def test_main_writes_table_with_misses(tmp_path):
+    log = write_log(tmp_path / "a.log", lambda knee, code: -25.0 if code == 6 else -35.0)
+    out = tmp_path / "t.md"
+    assert st.main([f"tt={log}", "--run", "test run", "-o", str(out)]) == 0
+    assert "**-25.0 miss**" in out.read_text()
+    assert "1 of 21 values miss the limit" in out.read_text()

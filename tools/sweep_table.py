@@ -53,7 +53,9 @@ def read_log(path):
 
 
 def make_table_at_limit(runs, run_text):
-    return make_table(runs, LIMIT, run_text)
+    """The table alone: misses are recorded in it, not turned into an error."""
+    text, _ = make_table(runs, LIMIT, run_text)
+    return text
 
 
 def make_table(runs, limit, run_text):
