@@ -100,36 +100,42 @@ Run: CI run of .ci/run in a fresh clone of commit 0633bf4 with an empty HOME, 20
 
 Program vlr once to the laser's knee at 27 C (the voltage at 6 mA less 20 ohm times 6 mA), set
 code, and release pd with the clock running. The sequencer enables the reference, the mirror with
-its bits and then the regulator, and raises ready about 1.4 us after release.
+its bits and then the regulator, and raises ready about 1.4 us after release. A code outside 4 to
+24 drives the nearer end, and a new code while ready reaches the DAC on the next clock edge.
 
 ## Tools
 
-The project needs ngspice 45, Yosys (with read_slang), Icarus Verilog, Magic (the array's layout
-script), KLayout (the layout's picture), Python 3.11 with pytest and matplotlib, the IHP SG13G2 kit
-under $PDK_ROOT, and the machine's `signoff` command, which is the project's sign-off and runs
-KLayout's DRC, Magic's extraction and Netgen's LVS on the drawn array. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending.
+The project needs ngspice 45, OpenVAF (the Verilog-A model), Yosys with read_slang, Icarus Verilog,
+OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (the sequencer's flow), Magic (the array's layout
+script), KLayout (the layout's picture), Python 3.11 with NumPy, pytest and matplotlib, the IHP
+SG13G2 kit under $PDK_ROOT, and the machine's `signoff` command. `signoff` is the project's
+sign-off: it runs the benches at every corner, KLayout's DRC, Magic's extraction and Netgen's LVS on
+the drawn array, and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the main bench at the typical corner:
 
     make sim BENCH=main CORNER=tt
 
-Run the tests (what CI runs: build the sequencer netlist and the array's layout, the Python tests,
-then `signoff run` on every configuration in signoff/ and the pending list):
+Run the tests (what CI runs: build the sequencer's gate-level model and the array's layout and
+extraction, the Python tests, then `signoff run` on every configuration in signoff/ and the
+pending list):
 
     make test
 
-Other targets:
+Other targets, all outside CI:
 
 | target | what it does |
 |---|---|
 | `make layout` | draws dac_array with layout/dac_array.tcl into build/layout/dac_array.gds and its picture doc/img/dac_array.png |
 | `make pex` | extracts the array (`signoff extract`) into build/extracted/dac_array.spice |
-| `make crossings` | runs each block's shortest bench at the crossings of the corners (about 150 CPU-minutes, outside CI) and writes build/crossings/table.md |
-| `make plots` | remakes the plots in doc/img from runs at the typical corner |
-
-The targets model-fit and sweep-rejection stop with a message, because those parts are not built
-yet.
+| `make model-fit` | fits the Verilog-A model at tt and compares it with the transistors, into build/model |
+| `make dac-linearity` | fits the model at the three corners and tabulates the DAC's linearity from its bit weights |
+| `make sweep-rejection` | runs the rejection at every code and both knees at the three corners (about 100 CPU-minutes) |
+| `make crossings` | runs each block's shortest bench at the crossings of the corners (about 200 CPU-minutes) and writes build/crossings/table.md |
+| `make flow` | runs the sequencer through the stock OpenROAD flow and writes its routed netlist |
+| `make sim-cells` | wakes the whole circuit once at tt, code 24, with the routed sequencer as the kit's transistor-level cells |
+| `make plots` | remakes the plots in doc/img |
 
 The results table is written by `python3 tools/results_table.py
 build/signoff/clibias/spec/values.csv --run "..." --readme README.md` after a sign-off run.
@@ -140,10 +146,12 @@ build/signoff/clibias/spec/values.csv --run "..." --readme README.md` after a si
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block; clibias_core.spice and clibias.spice above them |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks, one a bench; benches/lib holds the bench laser and the input drives |
+| benches/ | ngspice decks, one a bench; benches/lib holds the bench laser, the input drives and the wake-up measurement, benches/seq the sequencer's bench, benches/model the model bench |
+| model/ | the Verilog-A model |
+| flow/ | the sequencer's OpenROAD flow settings and its run script |
 | layout/ | the array's Magic script and its picture script |
 | signoff/ | the configurations of clibias and of the drawn array, the copy of the locked limits, and the pending list |
-| mk/ | make fragments for the sequencer, the layout and the crossings |
-| tools/ | the sequencer's netlister, the cell-model filter for Icarus, the results and crossing table generators, tested under tests/ |
+| mk/ | make fragments for the sequencer, its flow, the model, the layout and the crossings |
+| tools/ | the model fit, the cell-model filter for Icarus, the results, crossing, rejection and linearity tables and the plots, tested under tests/ |
 | tests/ | Python tests, their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | datasheet, block ports, design review, design failures |

@@ -23,6 +23,26 @@ README's results table. The analog blocks are transistors from their schematics 
 mirror array (dac_array) is simulated from the capacitance extraction of its layout. Nothing comes
 from the Verilog-A model, which is not built yet.
 
+## Ports
+
+| port | kind | range | use |
+|---|---|---|---|
+| vdd1 | supply | 2.375 to 2.625 V | reference, DAC bias, amplifier second stage, M0, lgood |
+| vdd2 | supply | 2.2 to 2.7 V | laser anode, replica, amplifier input pair, knee-code level shifters |
+| vddl | supply | 1.08 to 1.32 V | sequencer, level-shifter inputs |
+| vss | ground | | |
+| cath | analog | 0.57 to 2.7 V | laser cathode, DAC output, far end of Rt |
+| clk | 1.2 V input | 50 MHz | sequencer clock |
+| rst_n | 1.2 V input | | asynchronous reset, active low |
+| pd | 1.2 V input | | power-down, active high, asynchronous |
+| code[4:0] | 1.2 V input | 4 to 24 | DAC code |
+| vlr[5:0] | 1.2 V input | 0 to 63 | replica knee code |
+| ready | 1.2 V output | | high once the laser current is set |
+
+Vdd2 may lie above or below Vdd1. Every n-well on a vdd2-referenced node ties to vdd2, and the
+replica's switches are driven from level shifters on vdd2. While vddl is absent, lgood holds every
+level shifter in power-down.
+
 ## Operating conditions
 
 | quantity | min | max | unit |
@@ -49,10 +69,16 @@ The corners used throughout are tt (2.5 V, Vdd2 2.5 V, vddl 1.2 V, 27 C), ss_col
 | rst_n | asynchronous reset of the sequencer |
 | ready | high once the laser current is set |
 
-On release of pd the sequencer enables the reference 42 ns later, the mirror with its DAC bits at
-0.48 us, the regulator at 1.0 us, and raises ready at 1.4 us. Before the regulator is enabled Vz
-floats on its decoupling at the cathode voltage, so the laser already carries the DAC current; the
-regulator then trims Vz onto the replica.
+On release of pd, the two-flop synchroniser enables the reference on the third clock edge, and
+counted waits then enable the mirror with its DAC bits 22 cycles later (0.44 us), the regulator 26
+cycles after that, and raise ready 20 cycles later, 1.42 us after release at 50 MHz. Before the
+regulator is enabled Vz floats on its decoupling at the cathode voltage, so the laser already
+carries the DAC current, and the regulator then trims Vz onto the replica. pd and rst_n clear every
+output at once, without waiting for a clock edge.
+
+The DAC bits are registered from code[4:0] clamped to 4..24, so a code below 4 sets 2 mA and a code
+above 24 sets 12 mA. A code change while ready reaches the DAC on the next clock edge. Every output
+of the sequencer comes straight from a flip-flop.
 
 ## Characteristics
 
@@ -156,6 +182,41 @@ before the reference's cascodes were given the headroom for the larger current t
 brings, and before M0's length went from 0.7 to 1.3 um; the design-failure notes (Regulator) record the three
 attempts. What remains at that condition is the reference's ripple carried by the knee steps at
 the 1.3 V knee, from 100 kHz to 3 MHz.
+
+## Rejection at every code
+
+`make sweep-rejection` runs the psrr bench at every code from 4 to 24, both knees, at the three
+corners, outside CI. The table gives the worse knee at each code, in dB re 1/V from 1 Hz to 10 MHz
+(limit -30 dB). The run was `make sweep-rejection` on commit 4503dde (development run, schematic
+with the extracted array), and no value misses the limit. Code 4 is the worst at every corner,
+because the Vz path's stray current is the largest share of the smallest laser current, so the
+CI bench's codes 4, 14 and 24 include the worst case.
+
+| code | I_laser (mA) | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 4 | 2 | -33.9 | -34.0 | -33.0 |
+| 5 | 2.5 | -35.1 | -35.2 | -34.3 |
+| 6 | 3 | -36.2 | -36.3 | -35.5 |
+| 7 | 3.5 | -36.7 | -36.8 | -36.1 |
+| 8 | 4 | -38.2 | -38.1 | -37.6 |
+| 9 | 4.5 | -38.4 | -38.4 | -37.9 |
+| 10 | 5 | -38.9 | -38.9 | -38.5 |
+| 11 | 5.5 | -38.9 | -38.9 | -38.5 |
+| 12 | 6 | -39.8 | -39.7 | -39.4 |
+| 13 | 6.5 | -39.5 | -39.6 | -39.2 |
+| 14 | 7 | -39.8 | -39.9 | -39.5 |
+| 15 | 7.5 | -39.4 | -39.6 | -39.2 |
+| 16 | 8 | -41.6 | -41.4 | -41.3 |
+| 17 | 8.5 | -41.1 | -41.1 | -40.9 |
+| 18 | 9 | -41.2 | -41.3 | -41.1 |
+| 19 | 9.5 | -40.7 | -40.9 | -40.6 |
+| 20 | 10 | -41.5 | -41.7 | -41.5 |
+| 21 | 10.5 | -40.9 | -41.3 | -40.9 |
+| 22 | 11 | -41.0 | -41.5 | -41.1 |
+| 23 | 11.5 | -40.4 | -41.2 | -40.5 |
+| 24 | 12 | -42.0 | -42.6 | -42.1 |
+| worst | | -33.9 (code 4) | -34.0 (code 4) | -33.0 (code 4) |
+
 
 ## Layout
 
