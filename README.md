@@ -8,7 +8,7 @@ at the cathode voltage at every code, the 50 ohm termination carries no DC curre
 receives the whole DAC current whatever its anode supply Vdd2 does. This is the pseudo-balanced
 regulator of "SiGe Driver Circuit for Short-Reach Applications and Beyond" (Section III-B) with a
 current-tracking replica. The replica's knee code is a string of temperature-flat steps in series
-with a fixed multiplier that falls 2 mV/K like the laser, so it tracks the laser at every knee.
+with a fixed multiplier that falls about 2 mV/K like the laser, so it tracks the laser at every knee.
 
 ```
   vdd2 ──┬───────────────────────────────────┬──────── laser anode

@@ -42,14 +42,14 @@ Every output carries no current while en is low.
 ## replica (vdd2)
 
 From vdd2 down: six switched rppd segments carrying the 60 uA bias (the knee steps, 5 mV each and
-flat in temperature), the npn13G2 Vbe multiplier fixed at 1.000 V and -2.0 mV/K, the multiplier's
+flat in temperature), the npn13G2 Vbe multiplier fixed at 1.000 V and about -1.9 mV/K, the multiplier's
 lower node (low), and R_ir = 4 kohm of rppd carrying copy a down to vrep.
 
 `.subckt replica vdd2 vss ip_rep en en_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b icopy_a icopy_b vrep fast`
 
 | port | kind | value |
 |---|---|---|
-| vrep | analog | vdd2 - Vlr, Vlr = 1.000 V + 5 mV x vlr + 20 ohm x I_dac at 27 C, falling 2 mV/K at every vlr; drives a MOS gate only |
+| vrep | analog | vdd2 - Vlr, Vlr = 1.000 V + 5 mV x vlr + 20 ohm x I_dac at 27 C, falling about 2 mV/K at every vlr; drives a MOS gate only |
 | v0 .. v5, v0_b .. v5_b | vdd2 logic | knee code |
 | en, en_b | vdd1 logic | en_ref; acts on NMOS devices only |
 | fast | vdd1 logic | bias filter bypassed while high (en_reg_b) |
@@ -100,7 +100,9 @@ low and outb high, whatever in and vddl do. lgood (on vdd1) is high once vddl pa
 
 `module seq (clk, rst_n, pd, code[4:0], vlr[5:0], en_ref, en_mir, en_reg, bits[4:0], vlr_q[5:0], ready)`
 
-Synthesised to sg13g2_stdcell; the netlist runs in ngspice from the kit's transistor-level cells.
+Synthesised to sg13g2_stdcell. The whole-circuit benches run the synthesised netlist through
+d_cosim in Icarus, and the routed netlist from the OpenROAD flow runs in ngspice from the kit's
+transistor-level cells (make sim-cells). The DAC bits register the code clamped to 4..24.
 
 | shifter rail | signals |
 |---|---|

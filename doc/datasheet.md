@@ -12,7 +12,7 @@ stray current of either sign.
 The replica is built from the top of Vdd2 down. Six switched rppd segments carry the replica's 60 uA
 bias and give the knee code in 5 mV steps. The bias comes from the reference, whose current times an
 rppd resistance holds within about 1% over temperature, so the steps add almost no tempco. Below
-them a Vbe multiplier of four npn13G2 is fixed at 1.000 V and falls 2.0 mV/K, like the laser's
+them a Vbe multiplier of four npn13G2 is fixed at 1.000 V and falls about 1.9 mV/K, like the laser's
 junction. Below that, 4 kohm of rppd carries a 1/200 copy of the DAC current, which stands for the
 laser's 20 ohm series resistance. The copies are series stacks of ten segments at the units' 0.6 um
 length and sit inside the drawn mirror array.
@@ -130,7 +130,7 @@ The error has three parts. The npn's Vbe spread moves the multiplier by about 10
 worst case. R_ir is an absolute rppd value and has no trim, so at worst-case resistors it adds
 about 10% of the 20 ohm drop (24 mV at 12 mA), and at best case it takes it away, which is most of
 the -49 mV at ff_hot. The copies run 0 to 3.4% under 1/200 of the units, which keeps the error on
-the side that M0 covers. With the knee steps flat and the multiplier at -2.0 mV/K, temperature adds
+the side that M0 covers. With the knee steps flat and the multiplier at about -1.9 mV/K, temperature adds
 little (compare ss_cold with the 85 C row above). The stray current is an error in the laser's
 absolute current, not in its change over Vdd2: at ff_hot and code 24 the laser receives 0.74 mA
 less than the DAC sinks. The laser current is not trimmed.
@@ -218,6 +218,67 @@ CI bench's codes 4, 14 and 24 include the worst case.
 | worst | | -33.9 (code 4) | -34.0 (code 4) | -33.0 (code 4) |
 
 
+## Sequencer
+
+rtl/seq.sv is synthesised by Yosys to sg13g2_stdcell: 22 flip-flops and 67 cells, 1481 um^2 of
+cells. Its self-checking bench (benches/seq) drives it at 50 MHz for 30,000 cycles with pd, rst_n,
+the code and the knee code changed at random times from a fixed seed, including codes outside 4 to
+24 and changes while ready, and compares every output with a reference model of the sequence on
+both sides of every clock edge and just after each asynchronous clear. After reset, any unknown or
+floating output counts as a failure. The bench runs on the RTL and on the synthesised netlist with
+the kit's cell models, and reports no failure on either (row seq_bench).
+
+flow/run.sh runs the stock OpenROAD flow for ihp-sg13g2 on the RTL, repaired at the slow and fast
+corners with a 5% derate on every delay, on a 102 by 102 um die. At 50 MHz the worst setup slack
+is 8.85 ns, on the 10 ns bound that the constraints put on the asynchronous clears (the worst
+clocked path has 14.0 ns), and the worst hold slack is 0.148 ns at the fast corner. Detailed
+routing and the antenna check find no violation. The routed design is written for ngspice by
+OpenROAD's write_cdl with the kit's cell netlists.
+
+## Verilog-A model
+
+model/clibias.va describes clibias at the core's ports for system simulation, compiled by OpenVAF
+and run in ngspice. It holds the DAC current as five bit weights with an output conductance and a
+soft saturation at low cathode voltage, the replica's voltage below Vdd2 as a knee of 5 mV steps
+plus a resistance times the DAC current with a tempco, the regulator as a transconductance of
+fitted loop gain and offset pulling Vz onto the replica, Rt, and a first-order wake-up state that
+follows the three enables. It is continuous in time, and the logic inputs are read as voltages
+against vddl/2 through a smooth step.
+
+The model bench fits it at each corner from block runs of the transistors (the DAC against code and
+cathode voltage, the replica against knee code, current, Vdd2 and temperature, the regulator against
+load and Vdd2), then runs the same Vdd2 sweep on the model and on the transistors with the extracted
+array, at codes 4, 14 and 24 and both knees. The row model_fit takes the largest difference in laser
+current as a share of 12 mA. A fitted parameter that leaves its physical range is held at the edge
+of it, so a circuit that has left the model's equations shows as a miss.
+
+| fitted at | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DAC unit current (mA) | 0.5069 | 0.4657 | 0.5629 |
+| DAC output conductance (%/V) | 0.46 | 0.47 | 0.47 |
+| replica knee at code 0, 27 C (V) | 0.999 | 1.009 | 0.995 |
+| knee step (mV) | 4.97 | 4.98 | 5.02 |
+| replica resistance for the laser's 20 ohm (ohm) | 19.6 | 21.8 | 17.6 |
+| replica tempco (mV/K) | -2.04 | -1.95 | -2.12 |
+| regulator offset (uV) | -23 | -17 | -34 |
+| Rt (ohm) | 50.3 | 54.7 | 45.9 |
+| model against transistors, worst over Vdd2 (% of 12 mA) | 0.034 | 0.031 | 0.041 |
+
+The fits are from `make dac-linearity` on commit db2cde3 (development run of the model bench at the
+three corners, schematic with the extracted array). The model's wake-up time constant is not
+fitted: its 0.3 us puts the current within 1% about 1.4 us after the enables rise. The model draws
+no supply current.
+
+The DAC's linearity over every code comes from the fitted bit weights. Without mismatch the groups
+of the array are exact multiples of the unit, so the model shows no INL or DNL, and what the table
+shows is the absolute gain, which follows the reference current and is not trimmed.
+
+| corner | bit 0 (mA) | gain error at code 24 (%) | worst INL (LSB) | worst DNL (LSB) |
+|---|---|---|---|---|
+| tt | 0.5069 | +1.38 | +0.0000 | -0.0000 |
+| ss_cold | 0.4657 | -6.86 | +0.0000 | -0.0000 |
+| ff_hot | 0.5629 | +12.57 | +0.0001 | -0.0001 |
+
 ## Layout
 
 ![mirror array](img/dac_array.png)
@@ -259,20 +320,26 @@ netlist reads 0.23% lower (development runs of one operating point).
 
 ## Curves
 
-Laser current against Vdd2 at the typical corner (core, vdd2 bench):
+Laser current against Vdd2 at the three corners (core, vdd2 bench, schematic with the extracted
+array):
 
 ![laser current against Vdd2](img/vdd2.png)
 
-Rejection of Vdd1 at the typical corner (psrr bench):
+Rejection of Vdd1 at the typical corner (psrr bench, schematic with the extracted array):
 
 ![rejection of Vdd1](img/psrr.png)
 
-Wake-up from power-down at the typical corner, knee 1.3 V (wake bench, sequencer in d_cosim):
+Wake-up from power-down at the typical corner, knee 1.3 V (wake bench, schematic with the extracted
+array, sequencer in d_cosim):
 
 ![wake-up](img/wake.png)
 
-The plots are made by `make plots` from runs at the typical corner on the circuit of commit 683cd09
-(schematic with the extracted array).
+The model against the transistors over Vdd2 at the typical corner (model bench; the lines are the
+transistors with the extracted array, the dots the fitted Verilog-A model):
+
+![model against transistors](img/model.png)
+
+The plots are made by `make plots` (tools/plot_curves.py) from development runs on commit db2cde3.
 
 ## Simulation notes
 

@@ -159,7 +159,13 @@ run says so.
   1 ns step and 19 minutes with 50 ps. The whole-circuit benches run the same synthesised netlist
   through d_cosim in Icarus.
 - **Yosys reported every output undriven** until the cells' Liberty was read with read_liberty -lib.
-- **splitnets -ports escaped the port names.** The netlister splits the buses instead.
+- **splitnets -ports escaped the port names.** The first netlister split the buses itself. The
+  transistor-level netlist now comes from OpenROAD's write_cdl of the routed sequencer, and the flow
+  script drops the buses' brackets.
+- **DAC bits from an AND of two flip-flops.** The first sequencer gated the registered code with
+  the mirror's stage flop, so a code change on the edge that enabled the mirror could glitch the
+  bits. The bits are now flip-flops of their own, loaded with the code clamped to 4..24 while the
+  mirror is on. The zero-delay bench cannot see such a glitch, so the structure itself was changed.
 
 ## Benches
 
@@ -175,3 +181,13 @@ run says so.
   1 Tohm node shunt as the whole-circuit benches, which brings ss_cold to 6 s and moves the
   offset by 0.01 uV. KLU gave the same speed and the same values, but the kit's own notes warn
   that it does not suit every analysis, so it is not used.
+  The same benches now step the DAC code, the knee code and the bench laser's knee with alter
+  instead of alterparam and a reset, which read the netlist again for every condition (about
+  2.4 s at tt). An offset run at ss_cold went from 62 to 59 CPU-seconds, with the same figures to
+  six digits at tt.
+
+- **A model fit that stopped gave no figure.** The first model bench exited with an error when a
+  fitted parameter left its physical range. A planted circuit slip that drives the DAC's units into
+  triode then read as a run that gave no value, which is not a miss of the row. The fit now holds
+  such a parameter at the edge of its range and says so, and the comparison with the transistors
+  shows the miss (err_fs_pct 1.5 to 4.1% with the slip, development runs at the three corners).
