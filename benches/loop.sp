@@ -9,8 +9,7 @@ V1 vdd1 0 {vdd}
 V2 vdd2 0 {vdd2}
 VL vddl 0 {vddl}
 Vil vdd2 an 0
-Vknee knee 0 {vknee}
-Xlaser an cath knee laser_at
+Xlaser an cath laser vknee = {vknee}
 Xcore vdd1 vdd2 vddl 0 cath vz vzs en_ref_l en_mir_l en_reg_l
 + b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_core
 
@@ -22,20 +21,14 @@ Iprobe 0 vzs DC 0 AC 0
 set worst = 1000
 foreach knee 1.0 1.3
   if $knee = 1.0
-    set vlr = 0
+    alterparam vlr = 0
   else
-    set vlr = 60
+    alterparam vlr = 60
   end
-  alter vknee dc = $knee
-  foreach k 0 1 2 3 4 5
-    let level = vddl_c * (floor($vlr / 2^$k) - 2 * floor($vlr / 2^($k + 1)))
-    alter vv$k dc = $&level
-  end
+  alterparam vknee = $knee
   foreach c 4 14 24
-    foreach k 0 1 2 3 4
-      let level = vddl_c * (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1)))
-      alter vb$k dc = $&level
-    end
+    alterparam code = $c
+    reset
     alter Vprobe acmag = 1
     alter Iprobe acmag = 0
     ac dec 20 1 1g

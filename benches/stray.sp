@@ -9,34 +9,27 @@ V1 vdd1 0 {vdd}
 V2 vdd2 0 {vdd2}
 VL vddl 0 {vddl}
 Vil vdd2 an 0
-Vknee knee 0 {vknee}
-Xlaser an cath knee laser_at
+Xlaser an cath laser vknee = {vknee}
 Xcore vdd1 vdd2 vddl 0 cath vz vz en_ref_l en_mir_l en_reg_l
 + b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_core
 
 * thermal voltage and knee at the bench temperature, for the laser's forward voltage
 * The DAC current is the laser's less the stray current, which is the sink's less M0's.
 Bvt vtn 0 V = 8.617e-5 * (temper + 273.15)
-Bvk vkn 0 V = v(knee) - 2m * (temper - 27)
+Bvk vkn 0 V = vknee - 2m * (temper - 27)
 
 .control
 set worst = 1000
 foreach knee 1.0 1.3
   if $knee = 1.0
-    set vlr = 0
+    alterparam vlr = 0
   else
-    set vlr = 60
+    alterparam vlr = 60
   end
-  alter vknee dc = $knee
-  foreach k 0 1 2 3 4 5
-    let level = vddl_c * (floor($vlr / 2^$k) - 2 * floor($vlr / 2^($k + 1)))
-    alter vv$k dc = $&level
-  end
+  alterparam vknee = $knee
   foreach c 4 14 24
-    foreach k 0 1 2 3 4
-      let level = vddl_c * (floor($c / 2^$k) - 2 * floor($c / 2^($k + 1)))
-      alter vb$k dc = $&level
-    end
+    alterparam code = $c
+    reset
     op
     let isink = @n.xcore.xdrv.xns.nsg13_hv_nmos[ids]
     let im0 = @n.xcore.xdrv.xm0.nsg13_hv_pmos[ids]

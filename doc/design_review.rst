@@ -71,7 +71,8 @@ corners (R10 to R14). The last column names the bench, row or run that covers ea
        three codes in one deck run in series.
      - threatens CI time
      - main and wake take the code as a condition, one run a code
-     - CI time recorded in the closing note of each landing
+     - CI time, printed by .ci/run; the whole-circuit benches run the sequencer in d_cosim, and
+       make sim-cells runs it once as transistor-level cells outside CI
    * - S1
      - A Miller second stage referenced to vss holds M0's gate still when vdd1 moves; at 10 MHz
        dVz/dVdd1 is about 0.5, +11 dB against -30 dB at 2 mA.

@@ -96,3 +96,19 @@ def test_splice_replaces_only_the_table(tmp_path):
     rt.splice(work / "README.md", "| new |\n")
     text = (work / "README.md").read_text()
     assert "old table" not in text and "| new |" in text and text.endswith("More text.\n")
+
+
+def test_model_and_logic_rows_name_their_source(tmp_path):
+    work = tmp_path / "case"
+    shutil.copytree(CASE, work)
+    config = work / "signoff" / "demo.toml"
+    config.write_text(config.read_text()
+                      + '\n[[spec]]\nname = "fit"\nfigure = "model.err_fs_pct"\nmax = 0.5\n'
+                      + '\n[[spec]]\nname = "checks"\nfigure = "seq.failures"\nmax = 0\n')
+    values = work / "values.csv"
+    values.write_text(values.read_text() + "fit,tt,0.03,%,schematic\nchecks,tt,0,count,configured\n")
+    text = rt.make_table("signoff/demo.toml", values, work / "pending", "test run", root=work)
+    fit = next(line for line in text.splitlines() if line.startswith("| fit "))
+    checks = next(line for line in text.splitlines() if line.startswith("| checks "))
+    assert "| model against the transistors (schematic) |" in fit
+    assert "| RTL and gate-level netlist in Icarus |" in checks

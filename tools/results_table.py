@@ -12,6 +12,13 @@ END = "<!-- end of results table -->"
 
 SOURCE = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
 
+# benches whose figure is not a SPICE run of the circuit as it stands
+BENCH_SOURCE = {
+    "model": "model against the transistors",
+    "seq": "RTL and gate-level netlist in Icarus",
+    "flow": "routed layout, OpenROAD",
+}
+
 
 class TableError(Exception):
     pass
@@ -125,6 +132,9 @@ def make_table(config, values_path, pending_path, run, root="."):
             # signoff calls a run schematic while any block is, so the drawn ones are named
             if worst[2] == "schematic" and drawn:
                 netlist = f"schematic, {', '.join(drawn)} extracted"
+            bench = row["figure"].split(".")[0]
+            if bench in BENCH_SOURCE:
+                netlist = BENCH_SOURCE[bench] + (f" ({netlist})" if worst[2] != "configured" else "")
         else:
             value, where, netlist = "none", "", ""
         status = row_status(name, row, worst, pending, config_name)

@@ -1,7 +1,5 @@
 * Static 1.2 V drive of clibias_core: every enable high, DAC code and knee code from .param code and vlr
 .func bit(n, k) = floor(n / pow(2, k)) - 2 * floor(n / pow(2, k + 1))
-* for benches that step the codes with alter instead of a reset
-.csparam vddl_c = {vddl}
 
 Ven en_s 0 {vddl}
 Ren_ref en_s en_ref_l 50

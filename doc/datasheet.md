@@ -18,10 +18,10 @@ laser's 20 ohm series resistance. The copies are series stacks of ten segments a
 length and sit inside the drawn mirror array.
 
 Unless another run is named, every figure on this page comes from the CI run of .ci/run in a fresh
-clone of commit 0633bf4 with an empty HOME (2026-12-20, 2577 s on 8 cores), the same run as the
-README's results table. The analog blocks are transistors from their schematics with estimated wire loads, and the
-mirror array (dac_array) is simulated from the capacitance extraction of its layout. Nothing comes
-from the Verilog-A model, which is not built yet.
+clone of commit 1b28fd2 with an empty HOME (2026-12-21), the same run as the README's results table.
+The analog blocks are transistors from their schematics with estimated wire loads, and the mirror
+array (dac_array) is simulated from the capacitance extraction of its layout. The model's figures
+come from the Verilog-A model, fitted in the same run.
 
 ## Ports
 
@@ -86,23 +86,25 @@ of the sequencer comes straight from a flip-flop.
 |---|---|---|---|---|
 | laser current change over Vdd2 2.2 to 2.7 V, core, worst code (%) | 0.23 | 0.28 | 0.23 | 3 |
 | same, whole circuit woken by the sequencer, worst code (%) | 0.58 | 0.83 | 0.44 | 3 |
-| Vdd1 rejection to laser current, worst DC to 10 MHz (dB re 1/V) | -34.9 | -34.7 | -34.0 | -30 |
-| Vdd1 rejection at 100 MHz (dB re 1/V) | -38.4 | -39.8 | -36.2 | -20 (stretch) |
+| Vdd1 rejection to laser current, worst DC to 10 MHz (dB re 1/V) | -33.9 | -34.0 | -33.0 | -30 |
+| Vdd1 rejection at 100 MHz (dB re 1/V) | -32.5 | -33.9 | -30.9 | -20 (stretch) |
 | Vz - vrep, mean and 3 sigma over 30 mismatch samples (mV) | -4.7 to 5.7 | -4.3 to 5.1 | -5.2 to 6.2 | within 25 |
-| regulator phase margin, worst of codes 4, 14, 24 and both knees (deg) | 68.0 | 70.3 | 65.0 | 45 |
-| wake-up to 1% of final, code 4 / 24 (us) | 1.34 / 1.26 | 1.62 / 1.31 | 1.40 / 1.20 | 2 |
+| regulator phase margin, worst of codes 4, 14, 24 and both knees (deg) | 67.5 | 69.7 | 64.7 | 45 |
+| wake-up to 1% of final, code 4 / 24 (us) | 1.35 / 1.27 | 1.63 / 1.34 | 1.44 / 1.21 | 2 |
 | replica npn Vce, largest through wake-up (V) | 1.00 | 1.10 | 0.87 | 1.6 |
 | DAC current at 0.66 V over 1.7 V (%) | 99.44 | 99.46 | 99.39 | at least 99 |
 | reference start to 5% (us) | 0.25 | 0.29 | 0.22 | 1 |
-| class-A sink margin over the stray current into Vz (mA) | 1.01 | 0.59 | 1.33 | at least 0.2 |
-| CTAT loop overshoot for a small step (%) | 0.37 | 0.06 | 0.44 | 23 |
-| replica multiplier overshoot for a small step (%) | 0.009 | 0.003 | 0.000 | 23 |
+| class-A sink margin over the stray current into Vz (mA) | 1.01 | 0.59 | 1.32 | at least 0.2 |
+| CTAT loop overshoot for a small step (%) | 0.29 | 0.16 | 0.33 | 23 |
+| replica multiplier overshoot for a small step (%) | 0.009 | 0.002 | 0.000 | 23 |
 | power-down current of Vdd1 and Vdd2, laser attached (uA) | | | 0.28 | 5 |
 | quiescent current at code 24, laser excluded (mA) | 1.70 | | | 2 |
+| Verilog-A model against the transistors over Vdd2 (% of 12 mA) | 0.034 | 0.031 | 0.041 | 0.5 |
 
-The quiescent figure is the larger of the two knees and leaves out the sequencer's own vddl
-current, because the sequencer runs in d_cosim in that bench (its transistor-level cells drew
-18 uA at tt in a development run of the sequencer alone, schematic, outside CI). The two overshoot
+The quiescent figure is the larger of the two knees and leaves out the vddl current, because the
+sequencer runs in d_cosim in that bench. With the routed sequencer as the kit's transistor-level
+cells, vddl draws 28 uA at tt and code 24 once ready, with the 50 MHz clock running (make sim-cells,
+below). The two overshoot
 rows stand for the phase margin of loops that have no node for a loop probe; a second-order loop
 with 45 degrees of margin overshoots by about 23%.
 
@@ -226,7 +228,8 @@ the code and the knee code changed at random times from a fixed seed, including 
 24 and changes while ready, and compares every output with a reference model of the sequence on
 both sides of every clock edge and just after each asynchronous clear. After reset, any unknown or
 floating output counts as a failure. The bench runs on the RTL and on the synthesised netlist with
-the kit's cell models, and reports no failure on either (row seq_bench).
+the kit's cell models, and reports no failure on either (row seq_bench). With the synchroniser cut
+to one flip-flop (the planted fault seq_single_sync_flop) it reports 4248 failures.
 
 flow/run.sh runs the stock OpenROAD flow for ihp-sg13g2 on the RTL, repaired at the slow and fast
 corners with a 5% derate on every delay, on a 102 by 102 um die. At 50 MHz the worst setup slack
@@ -234,6 +237,12 @@ is 8.85 ns, on the 10 ns bound that the constraints put on the asynchronous clea
 clocked path has 14.0 ns), and the worst hold slack is 0.148 ns at the fast corner. Detailed
 routing and the antenna check find no violation. The routed design is written for ngspice by
 OpenROAD's write_cdl with the kit's cell netlists.
+
+The whole circuit with the routed sequencer as the kit's transistor-level cells (ip/clibias.spice)
+wakes at tt and code 24 in 1.269 us, against 1.270 us with the sequencer in d_cosim, and draws
+28 uA from vddl once ready (make sim-cells on commit 4503dde, development run, about 40
+CPU-minutes, schematic with the extracted array). That run is too long for CI, where the
+whole-circuit benches run the synthesised netlist through d_cosim in Icarus.
 
 ## Verilog-A model
 
@@ -344,9 +353,10 @@ The plots are made by `make plots` (tools/plot_curves.py) from development runs 
 ## Simulation notes
 
 The whole-circuit benches (main, wake, pd, iq) run the synthesised sequencer netlist through
-d_cosim in Icarus, because its transistor-level cells take about 4.5 CPU-minutes for 3 us of the
-sequencer alone (development run at tt, outside CI). Each output reaches the level shifters
-through 2 kohm. The benches hold the circuit in power-down with the sequencer reset for 0.2 us
-before pd is released. In power-down about a hundred inner nodes of the copies' stacks float, and
-those benches add a 1 Tohm shunt on every node so that the operating point converges. It adds a
-few nA in all.
+d_cosim in Icarus, because the routed netlist as the kit's transistor-level cells takes about 40
+CPU-minutes for one wake-up. Each output reaches the level shifters through 2 kohm. The benches
+hold the circuit in power-down with the sequencer reset for 0.2 us before pd is released. In
+power-down about a hundred inner nodes of the copies' stacks float, so those benches add a 1 Tohm
+shunt on every node to let the operating point converge, which adds a few nA in all. The benches
+that take operating points and small-signal runs (vdd2, psrr, offset, loop, stray) carry the same
+shunt, because without it an operating point at ss_cold took five times longer.

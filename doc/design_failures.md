@@ -181,10 +181,12 @@ run says so.
   1 Tohm node shunt as the whole-circuit benches, which brings ss_cold to 6 s and moves the
   offset by 0.01 uV. KLU gave the same speed and the same values, but the kit's own notes warn
   that it does not suit every analysis, so it is not used.
-  The same benches now step the DAC code, the knee code and the bench laser's knee with alter
-  instead of alterparam and a reset, which read the netlist again for every condition (about
-  2.4 s at tt). An offset run at ss_cold went from 62 to 59 CPU-seconds, with the same figures to
-  six digits at tt.
+  Stepping the DAC code, the knee code and the bench laser's knee with alter instead of
+  alterparam and a reset saved the netlist's re-reading (about 2.4 s at tt) and cut the spec
+  check from 1924 to 1616 s, with the same figures to six digits at tt. But at ss_cold one offset
+  sample in 30 (sample 22) then failed its operating point outright (CI run of 1b28fd2), where a
+  reset before every condition had converged. The cause was not found in the time left, and the
+  benches went back to a reset for every condition.
 
 - **A model fit that stopped gave no figure.** The first model bench exited with an error when a
   fitted parameter left its physical range. A planted circuit slip that drives the DAC's units into
