@@ -18,10 +18,10 @@ laser's 20 ohm series resistance. The copies are series stacks of ten segments a
 length and sit inside the drawn mirror array.
 
 Unless another run is named, every figure on this page comes from the CI run of .ci/run in a fresh
-clone of commit 1b28fd2 with an empty HOME (2026-12-21), the same run as the README's results table.
-The analog blocks are transistors from their schematics with estimated wire loads, and the mirror
-array (dac_array) is simulated from the capacitance extraction of its layout. The model's figures
-come from the Verilog-A model, fitted in the same run.
+clone of commit f31c3c0 with an empty HOME (2026-12-21, 2181 s on 8 cores), the same run as the
+README's results table. The analog blocks are transistors from their schematics with estimated wire
+loads, and the mirror array (dac_array) is simulated from the capacitance extraction of its layout.
+The model's figures come from the Verilog-A model, fitted in the same run.
 
 ## Ports
 
@@ -181,9 +181,9 @@ vdd2 bench sweeps Vdd2 itself, so its figure repeats for both Vdd2 columns.
 Every block holds at every crossing. The rejection is the closest, at -31.7 dB with slow
 transistors, best-case passives and Vdd1 at 2.375 V, at both temperatures. It was -24.8 dB there
 before the reference's cascodes were given the headroom for the larger current that best-case rppd
-brings, and before M0's length went from 0.7 to 1.3 um; the design-failure notes (Regulator) record the three
-attempts. What remains at that condition is the reference's ripple carried by the knee steps at
-the 1.3 V knee, from 100 kHz to 3 MHz.
+brings, and before M0's length went from 0.7 to 1.3 um; the design-failure notes (Regulator) record
+the three attempts. What limits it there is a bump from 100 kHz to 3 MHz at code 4 with the 1.3 V
+knee.
 
 ## Rejection at every code
 
@@ -225,18 +225,19 @@ CI bench's codes 4, 14 and 24 include the worst case.
 rtl/seq.sv is synthesised by Yosys to sg13g2_stdcell: 22 flip-flops and 67 cells, 1481 um^2 of
 cells. Its self-checking bench (benches/seq) drives it at 50 MHz for 30,000 cycles with pd, rst_n,
 the code and the knee code changed at random times from a fixed seed, including codes outside 4 to
-24 and changes while ready, and compares every output with a reference model of the sequence on
-both sides of every clock edge and just after each asynchronous clear. After reset, any unknown or
+24 and changes while ready, and compares every output with a reference model of the sequence on both
+sides of every clock edge and just after each asynchronous clear. After reset, any unknown or
 floating output counts as a failure. The bench runs on the RTL and on the synthesised netlist with
 the kit's cell models, and reports no failure on either (row seq_bench). With the synchroniser cut
-to one flip-flop (the planted fault seq_single_sync_flop) it reports 4248 failures.
+to one flip-flop (the planted fault seq_single_sync_flop) it reports 4248 failures in the same run.
 
 flow/run.sh runs the stock OpenROAD flow for ihp-sg13g2 on the RTL, repaired at the slow and fast
-corners with a 5% derate on every delay, on a 102 by 102 um die. At 50 MHz the worst setup slack
-is 8.85 ns, on the 10 ns bound that the constraints put on the asynchronous clears (the worst
-clocked path has 14.0 ns), and the worst hold slack is 0.148 ns at the fast corner. Detailed
+corners with a 5% derate on every delay, on a 102 by 102 um die. At 50 MHz the worst setup slack is
+8.85 ns, on the 10 ns bound that the constraints put on the asynchronous clears (the worst clocked
+path has 14.0 ns of slack), and the worst hold slack is 0.148 ns at the fast corner. Detailed
 routing and the antenna check find no violation. The routed design is written for ngspice by
-OpenROAD's write_cdl with the kit's cell netlists.
+OpenROAD's write_cdl with the kit's cell netlists. The slacks and violations are from the CI run
+named above. The die size and the worst clocked path come from a development run of the same script.
 
 The whole circuit with the routed sequencer as the kit's transistor-level cells (ip/clibias.spice)
 wakes at tt and code 24 in 1.269 us, against 1.270 us with the sequencer in d_cosim, and draws
@@ -274,9 +275,11 @@ of it, so a circuit that has left the model's equations shows as a miss.
 | model against transistors, worst over Vdd2 (% of 12 mA) | 0.034 | 0.031 | 0.041 |
 
 The fits are from `make dac-linearity` on commit db2cde3 (development run of the model bench at the
-three corners, schematic with the extracted array). The model's wake-up time constant is not
-fitted: its 0.3 us puts the current within 1% about 1.4 us after the enables rise. The model draws
-no supply current.
+three corners, schematic with the extracted array). The model's wake-up time constant is not fitted:
+its 0.3 us puts the current within 1% about 1.4 us after the enables rise. The model draws no supply
+current. The last row, and the fault below, are from the CI run named above. With the planted fault
+dac_cascode_bias_short (the cascode bias resistor in dac_bias drawn a tenth long, which puts the
+units in triode) the model misses the transistors by 3.27, 4.06 and 1.52% at tt, ss_cold and ff_hot.
 
 The DAC's linearity over every code comes from the fitted bit weights. Without mismatch the groups
 of the array are exact multiples of the unit, so the model shows no INL or DNL, and what the table
