@@ -16,6 +16,7 @@ include mk/flow.mk
 include mk/model.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/nodesets.mk
 
 sim: seq pex
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(SIM_AT)
@@ -23,12 +24,20 @@ sim: seq pex
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole; the verdict decides, the pending list is printed
+# every configuration in signoff/, whole; the verdict decides, the pending list is printed.
+# The small configurations run on one core each beside clibias, and their logs follow its own.
 signoff: seq pex
-	@status=0; \
+	@status=0; others=""; mkdir -p build/signoff; \
 	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config -j $$(nproc) || status=$$?; \
+	  case $$config in *.limits.toml|$(CONFIG)) continue ;; esac; \
+	  others="$$others $$config"; log=build/signoff/$$(basename $$config .toml).log; \
+	  ( signoff run $$config -j 1 > $$log 2>&1; echo $$? > $$log.rc ) & \
+	done; \
+	signoff run $(CONFIG) -j $$(nproc) || status=$$?; \
+	wait; \
+	for config in $$others; do \
+	  log=build/signoff/$$(basename $$config .toml).log; cat $$log; \
+	  rc=$$(cat $$log.rc 2>/dev/null || echo 1); [ "$$rc" = 0 ] || status=$$rc; \
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; \
 	exit $$status

@@ -2,7 +2,11 @@ clibias offset: regulator error Vz - vrep with its laser, core with static input
 .include $ROOT/ip/clibias_core.spice
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
+.include $ROOT/benches/lib/nodesets.spice
 .param code = 14 vlr = 0 vknee = 1.0
+* Nodesets start each operating point near its answer: ns_temp takes the run's temperature
+* below, and ns_vdd2 is the Vdd2 of the run.
+.param ns_temp = 1000 ns_vdd2 = {vdd2}
 .options reltol = 1e-4 rshunt = 1e12
 
 V1 vdd1 0 {vdd}
@@ -15,6 +19,7 @@ Xcore vdd1 vdd2 vddl 0 cath vz vz en_ref_l en_mir_l en_reg_l
 
 * the error of larger size over both knees and codes 4, 14, 24, with its sign
 .control
+alterparam ns_temp = $temp
 set worst = 0
 set worst_abs = 0
 foreach knee 1.0 1.3

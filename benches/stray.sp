@@ -2,7 +2,11 @@ clibias stray: class-A sink margin over the stray current that the replica's err
 .include $ROOT/ip/clibias_core.spice
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
+.include $ROOT/benches/lib/nodesets.spice
 .param code = 4 vlr = 0 vknee = 1.0
+* Nodesets start each operating point near its answer: ns_temp takes the run's temperature
+* below, and ns_vdd2 is the Vdd2 of the run.
+.param ns_temp = 1000 ns_vdd2 = {vdd2}
 .options reltol = 1e-4 rshunt = 1e12
 
 V1 vdd1 0 {vdd}
@@ -19,6 +23,7 @@ Bvt vtn 0 V = 8.617e-5 * (temper + 273.15)
 Bvk vkn 0 V = vknee - 2m * (temper - 27)
 
 .control
+alterparam ns_temp = $temp
 set worst = 1000
 foreach knee 1.0 1.3
   if $knee = 1.0

@@ -2,7 +2,11 @@ clibias vdd2: laser current over Vdd2 2.2 to 2.7 V, core with static inputs
 .include $ROOT/ip/clibias_core.spice
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
+.include $ROOT/benches/lib/nodesets.spice
 .param code = 4 vlr = 0 vknee = 1.0
+* Nodesets start each operating point near its answer: ns_temp takes the run's temperature
+* below, and ns_vdd2 is 2.2 V, where the sweep starts.
+.param ns_temp = 1000 ns_vdd2 = 2.2
 .options reltol = 1e-4 rshunt = 1e12
 
 V1 vdd1 0 {vdd}
@@ -14,6 +18,7 @@ Xcore vdd1 vdd2 vddl 0 cath vz vz en_ref_l en_mir_l en_reg_l
 + b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_core
 
 .control
+alterparam ns_temp = $temp
 set worst = 0
 set err_worst = 0
 foreach knee 1.0 1.3

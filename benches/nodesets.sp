@@ -1,0 +1,46 @@
+clibias nodesets: the core's operating point at each knee and code, for benches/lib/nodesets.spice
+* Run by make nodesets at the three corners and at the stray bench's mismatch condition,
+* never by CI. Each operating point is written as an ASCII raw file that tools/nodesets.py
+* turns into .nodeset lines. The Vdd2 supply is first the corner's, then 2.2 V, where the
+* vdd2 bench starts its sweep.
+.include $ROOT/ip/clibias_core.spice
+.include $ROOT/benches/lib/laser.spice
+.include $ROOT/benches/lib/core_drive.spice
+.param code = 4 vlr = 0 vknee = 1.0 ns_vdd2 = {vdd2}
+.options reltol = 1e-4 rshunt = 1e12
+
+V1 vdd1 0 {vdd}
+V2 vdd2 0 {ns_vdd2}
+VL vddl 0 {vddl}
+Vil vdd2 an 0
+Xlaser an cath laser vknee = {vknee}
+Xcore vdd1 vdd2 vddl 0 cath vz vz en_ref_l en_mir_l en_reg_l
++ b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_core
+
+.control
+set filetype = ascii
+set supply = corner
+foreach pass 1 2
+  if $pass = 2
+    alterparam ns_vdd2 = 2.2
+    set supply = start
+  end
+  foreach knee 1.0 1.3
+    if $knee = 1.0
+      alterparam vlr = 0
+    else
+      alterparam vlr = 60
+    end
+    alterparam vknee = $knee
+    foreach c 4 14 24
+      alterparam code = $c
+      reset
+      op
+      write op-t{$temp}-{$supply}-k{$knee}-c{$c}.raw
+      let v2 = v(vdd2)
+      echo "temp $temp vdd2 $&v2 knee $knee code $c: written"
+    end
+  end
+end
+.endc
+.end

@@ -135,6 +135,7 @@ Other targets, all outside CI:
 | `make flow` | runs the sequencer through the stock OpenROAD flow and writes its routed netlist |
 | `make sim-cells` | wakes the whole circuit once at tt, code 24, with the routed sequencer as the kit's transistor-level cells |
 | `make plots` | remakes the plots in doc/img |
+| `make nodesets` | writes benches/lib/nodesets.spice, the starting points of the offset, stray and vdd2 benches' operating points, from nominal runs at the three corners and at the stray bench's mismatch condition (about 6 CPU-minutes); run it after a change in the core |
 
 The results table is written by `python3 tools/results_table.py
 build/signoff/clibias/spec/values.csv --run "..." --readme README.md` after a sign-off run.
@@ -145,12 +146,12 @@ build/signoff/clibias/spec/values.csv --run "..." --readme README.md` after a si
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block; clibias_core.spice and clibias.spice above them |
 | rtl/ | the sequencer in SystemVerilog |
-| benches/ | ngspice decks, one a bench; benches/lib holds the bench laser, the input drives and the wake-up measurement, benches/seq the sequencer's bench, benches/model the model bench |
+| benches/ | ngspice decks, one a bench; benches/lib holds the bench laser, the input drives, the wake-up measurement and the generated nodesets, benches/seq the sequencer's bench, benches/model the model bench |
 | model/ | the Verilog-A model |
 | flow/ | the sequencer's OpenROAD flow settings and its run script |
 | layout/ | the array's Magic script and its picture script |
 | signoff/ | the configurations of clibias and of the drawn array, the copy of the locked limits, and the pending list |
-| mk/ | make fragments for the sequencer, its flow, the model, the layout and the crossings |
-| tools/ | the model fit, the cell-model filter for Icarus, the results, crossing, rejection and linearity tables and the plots, tested under tests/ |
+| mk/ | make fragments for the sequencer, its flow, the model, the layout, the crossings and the nodesets |
+| tools/ | the model fit, the cell-model filter for Icarus, the results, crossing, rejection and linearity tables, the nodeset table and the plots, tested under tests/ |
 | tests/ | Python tests, their inputs (tests/cases) and the planted faults (tests/faults) |
 | doc/ | datasheet, block ports, design review, design failures |

@@ -363,3 +363,12 @@ power-down about a hundred inner nodes of the copies' stacks float, so those ben
 shunt on every node to let the operating point converge, which adds a few nA in all. The benches
 that take operating points and small-signal runs (vdd2, psrr, offset, loop, stray) carry the same
 shunt, because without it an operating point at ss_cold took five times longer.
+
+The offset, stray and vdd2 benches start each operating point from a nodeset of every core net,
+taken from the nominal operating point at the same corner, temperature, Vdd2, code and knee
+(benches/lib/nodesets.spice, written by make nodesets from benches/nodesets.sp). A nodeset only
+starts Newton's method; the answer is the circuit's own, and the figures are the same to six
+digits as from a cold start. Without it every operating point takes about 2,000 iterations of
+gmin stepping, slowed by the npn13G2's self-heating model, and the mismatch rows alone would
+keep CI over 30 minutes. After a change in the core, make nodesets writes the table again; a
+stale entry only makes its runs start cold.

@@ -35,7 +35,9 @@ run says so.
 - **Positive feedback risk.** The loop bench reports no margin when the loop gain starts near
   180 degrees, so an amplifier wired with vrep on the non-inverting input cannot pass.
 - **Operating point crash with .nodeset.** ngspice 45 crashed in the operating point whenever
-  .nodeset was used with the replica. No bench uses .nodeset.
+  .nodeset was used with the first replica (before the knee steps and the copy stacks). With the
+  present core the offset, stray and vdd2 benches take nodesets from benches/lib/nodesets.spice,
+  and no crash was met in their runs (see "Benches", whole-core operating points).
 - **Replica tempco.** With Nx = 1 the npn's Vbe was 0.78 V at -1.0 mV/K, giving -1.3 mV/K at vlr 0.
   Nx = 10 at about 52 uA puts Vbe near 0.71 V, where the multiplier tracks the laser's -2 mV/K best.
 - **First-cut rejection at -21.6 dB.** The Miller stage was weak against its load and bias lines
@@ -187,6 +189,24 @@ run says so.
   sample in 30 (sample 22) then failed its operating point outright (CI run of 1b28fd2), where a
   reset before every condition had converged. The cause was not found in the time left, and the
   benches went back to a reset for every condition.
+
+- **CI over 30 minutes: every whole-core operating point needed gmin stepping.** With the
+  extracted array and every row in place, CI took 2181 s (CI run of f31c3c0), 14,700 CPU-seconds
+  of it in the spec check; the mismatch samples of offset, vdd2 and stray were 8,600 of them. Each
+  operating point took about 2,000 Newton iterations of gmin stepping, and a Vdd2 sweep fell back to
+  it at every point at ss_cold, even for 10 mV steps. The cause is the kit's npn13G2 (VBIC with
+  self-heating): one diode-connected device at 13 uA takes about 50 iterations a step in a sweep
+  (6 with self-heating off), the reference's CTAT branch alone fails continuation, and the whole
+  core with ideal Gummel-Poon devices in place of the four npn continues without gmin stepping
+  (development decks, ss_cold). Partial nodesets, source stepping, the transient operating point
+  (optran), a larger iteration limit and self-heating off each left the gmin stepping in place
+  or made it longer. A nodeset of every core net from the nominal operating point at the same
+  corner and condition brings each point to about 15 iterations with the same figures to six
+  digits; at 27 and 85 C the array's inner nets must be in it too. benches/lib/nodesets.spice
+  holds such points for the conditions of the mismatch rows (make nodesets, tools/nodesets.py):
+  an offset sample went from 50 to 73 s to 8 to 9 s, a vdd2 sample from 66 to 10 s and a stray
+  sample from 47 to 9 s (development runs of signoff sim, 2 samples a corner). A stale table costs
+  time, not accuracy: a point it does not hold starts cold.
 
 - **A model fit that stopped gave no figure.** The first model bench exited with an error when a
   fitted parameter left its physical range. A planted circuit slip that drives the DAC's units into
