@@ -18,8 +18,10 @@ laser's 20 ohm series resistance. The copies are series stacks of ten segments a
 length and sit inside the drawn mirror array.
 
 Unless another run is named, every figure on this page comes from the CI run of .ci/run in a fresh
-clone of commit f31c3c0 with an empty HOME (2026-12-21, 2181 s on 8 cores), the same run as the
-README's results table. The analog blocks are transistors from their schematics with estimated wire
+clone of commit f31c3c0 with an empty HOME (2026-12-21, 2181 s on 8 cores). The CI run of commit
+1fb0292 (the README's results table, 1157 s on 8 cores), whose offset, stray and vdd2 benches
+start from nodesets, gave the same value for every row at every corner and sample, to the digit
+printed, but one: a stray mismatch sample's sink margin, 0.601807 against 0.601808 mA. The analog blocks are transistors from their schematics with estimated wire
 loads, and the mirror array (dac_array) is simulated from the capacitance extraction of its layout.
 The model's figures come from the Verilog-A model, fitted in the same run.
 

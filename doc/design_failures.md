@@ -206,7 +206,10 @@ run says so.
   holds such points for the conditions of the mismatch rows (make nodesets, tools/nodesets.py):
   an offset sample went from 50 to 73 s to 8 to 9 s, a vdd2 sample from 66 to 10 s and a stray
   sample from 47 to 9 s (development runs of signoff sim, 2 samples a corner). A stale table costs
-  time, not accuracy: a point it does not hold starts cold.
+  time, not accuracy: a point it does not hold starts cold. With the table, and dac_array's
+  sign-off run beside clibias's, CI took 1157 s (CI run of 1fb0292: spec check 964 s and 7,300
+  CPU-seconds, main's nine transients the largest share at 1,420), with every row's value the
+  same as before to the digit printed but one stray sample's sink margin, 1 in the sixth digit.
 
 - **A model fit that stopped gave no figure.** The first model bench exited with an error when a
   fitted parameter left its physical range. A planted circuit slip that drives the DAC's units into
