@@ -2,7 +2,7 @@ clibias nodesets: the core's operating point at each knee and code, for benches/
 * Run by make nodesets at the three corners and at the stray bench's mismatch condition,
 * never by CI. Each operating point is written as an ASCII raw file that tools/nodesets.py
 * turns into .nodeset lines. The Vdd2 supply is first the corner's, then 2.2 V, where the
-* vdd2 bench starts its sweep.
+* vdd2 bench starts its sweep, unless the corner's is 2.2 V already.
 .include $ROOT/ip/clibias_core.spice
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
@@ -20,8 +20,14 @@ Xcore vdd1 vdd2 vddl 0 cath vz vz en_ref_l en_mir_l en_reg_l
 .control
 set filetype = ascii
 set supply = corner
+set corner_vdd2 = 0
 foreach pass 1 2
   if $pass = 2
+    * a corner whose Vdd2 is already 2.2 V has its start points from the first pass
+    if $corner_vdd2 = 2.2
+      echo "vdd2 $corner_vdd2 V: the start points are the corner's"
+      break
+    end
     alterparam ns_vdd2 = 2.2
     set supply = start
   end
@@ -38,6 +44,7 @@ foreach pass 1 2
       op
       write op-t{$temp}-{$supply}-k{$knee}-c{$c}.raw
       let v2 = v(vdd2)
+      set corner_vdd2 = $&v2
       echo "temp $temp vdd2 $&v2 knee $knee code $c: written"
     end
   end

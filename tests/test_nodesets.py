@@ -46,16 +46,13 @@ def test_table_keys_and_nets(tmp_path):
         assert dropped not in body
 
 
-def test_same_condition_twice_must_agree(tmp_path):
+def test_same_condition_twice_fails(tmp_path):
     (tmp_path / "one").mkdir()
     (tmp_path / "two").mkdir()
     a = write_raw(tmp_path / "one" / "op-t27-corner-k1.0-c4.raw", CORE)
     b = write_raw(tmp_path / "two" / "op-t27-start-k1.0-c4.raw", CORE)
-    text, count = nodesets.make_table([a, b], "run")
-    assert count == 1
-    c = write_raw(tmp_path / "op-t27-start-k1.0-c4.raw", dict(CORE, **{"v(vz)": 0.9}))
     with pytest.raises(nodesets.NodesetError, match="met twice"):
-        nodesets.make_table([a, c], "run")
+        nodesets.make_table([a, b], "run")
 
 
 def test_unreadable_inputs_fail(tmp_path):

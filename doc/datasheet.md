@@ -371,6 +371,6 @@ taken from the nominal operating point at the same corner, temperature, Vdd2, co
 (benches/lib/nodesets.spice, written by make nodesets from benches/nodesets.sp). A nodeset only
 starts Newton's method; the answer is the circuit's own, and the figures are the same to six
 digits as from a cold start. Without it every operating point takes about 2,000 iterations of
-gmin stepping, slowed by the npn13G2's self-heating model, and the mismatch rows alone would
+gmin stepping, slowed by the kit's npn13G2 model (VBIC with self-heating), and the mismatch rows alone would
 keep CI over 30 minutes. After a change in the core, make nodesets writes the table again; a
 stale entry only makes its runs start cold.

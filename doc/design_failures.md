@@ -193,20 +193,21 @@ run says so.
 - **CI over 30 minutes: every whole-core operating point needed gmin stepping.** With the
   extracted array and every row in place, CI took 2181 s (CI run of f31c3c0), 14,700 CPU-seconds
   of it in the spec check; the mismatch samples of offset, vdd2 and stray were 8,600 of them. Each
-  operating point took about 2,000 Newton iterations of gmin stepping, and a Vdd2 sweep fell back to
-  it at every point at ss_cold, even for 10 mV steps. The cause is the kit's npn13G2 (VBIC with
-  self-heating): one diode-connected device at 13 uA takes about 50 iterations a step in a sweep
-  (6 with self-heating off), the reference's CTAT branch alone fails continuation, and the whole
-  core with ideal Gummel-Poon devices in place of the four npn continues without gmin stepping
-  (development decks, ss_cold). Partial nodesets, source stepping, the transient operating point
+  operating point took about 2,000 Newton iterations of gmin stepping, and a Vdd2 sweep at ss_cold
+  fell back to it at many of its points, even on 10 mV steps. The cause is the kit's npn13G2 (VBIC
+  with self-heating): one diode-connected device at 13 uA takes about 200 iterations to its first
+  point (about 15 with self-heating off), the reference's CTAT branch alone fails continuation,
+  and the whole core with ideal Gummel-Poon devices in place of its five npn continues without
+  gmin stepping (development decks at ss_cold, mismatch sample 22). Partial nodesets, source stepping, the transient operating point
   (optran), a larger iteration limit and self-heating off each left the gmin stepping in place
   or made it longer. A nodeset of every core net from the nominal operating point at the same
   corner and condition brings each point to about 15 iterations with the same figures to six
   digits; at 27 and 85 C the array's inner nets must be in it too. benches/lib/nodesets.spice
   holds such points for the conditions of the mismatch rows (make nodesets, tools/nodesets.py):
   an offset sample went from 50 to 73 s to 8 to 9 s, a vdd2 sample from 66 to 10 s and a stray
-  sample from 47 to 9 s (development runs of signoff sim, 2 samples a corner). A stale table costs
-  time, not accuracy: a point it does not hold starts cold. With the table, and dac_array's
+  sample from 47 to 9 s (development runs of signoff sim with the benches and table of 665ad31,
+  2 samples a corner, schematic with the extracted array). A stale table costs time, not
+  accuracy: a point it does not hold starts cold. With the table, and dac_array's
   sign-off run beside clibias's, CI took 1157 s (CI run of 1fb0292: spec check 964 s and 7,300
   CPU-seconds, main's nine transients the largest share at 1,420), with every row's value the
   same as before to the digit printed but one stray sample's sink margin, 1 in the sixth digit.
