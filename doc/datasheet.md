@@ -370,7 +370,8 @@ The offset, stray and vdd2 benches start each operating point from a nodeset of 
 taken from the nominal operating point at the same corner, temperature, Vdd2, code and knee
 (benches/lib/nodesets.spice, written by make nodesets from benches/nodesets.sp). A nodeset only
 starts Newton's method; the answer is the circuit's own, and the figures are the same to six
-digits as from a cold start. Without it every operating point takes about 2,000 iterations of
-gmin stepping, slowed by the kit's npn13G2 model (VBIC with self-heating), and the mismatch rows alone would
-keep CI over 30 minutes. After a change in the core, make nodesets writes the table again; a
+digits as from a cold start (every row's value in the CI runs of f31c3c0 and 1fb0292 compared).
+Without it every operating point takes about 2,000 iterations of gmin stepping, slowed by the
+kit's npn13G2 model (VBIC with self-heating; development decks at ss_cold, in the design-failure
+notes), and CI took 2181 s. After a change in the core, make nodesets writes the table again; a
 stale entry only makes its runs start cold.
