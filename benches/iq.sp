@@ -26,7 +26,7 @@ V2a vdd2a 0 {vdd2}
 VLa vddla 0 {vddl}
 Vila vdd2a ana 0
 Xlasera ana catha laser vknee = 1.0
-Xcorea vdd1a vdd2a vddla 0 catha vza vza en_ref en_mir en_reg bits0 bits1 bits2 bits3 bits4
+Xcorea vdd1a vdd2a vddla 0 catha vza vza en_ref en_reg en_reg bits0 bits1 bits2 bits3 bits4
 + q0 q1 q2 q3 q4 q5 clibias_core
 
 V1b vdd1b 0 {vdd}
@@ -34,7 +34,7 @@ V2b vdd2b 0 {vdd2}
 VLb vddlb 0 {vddl}
 Vilb vdd2b anb 0
 Xlaserb anb cathb laser vknee = 1.3
-Xcoreb vdd1b vdd2b vddlb 0 cathb vzb vzb en_ref en_mir en_reg bits0 bits1 bits2 bits3 bits4
+Xcoreb vdd1b vdd2b vddlb 0 cathb vzb vzb en_ref en_reg en_reg bits0 bits1 bits2 bits3 bits4
 + q0 q1 k2 k3 k4 k5 clibias_core
 
 * I(vdd1) + I(vdd2) + I(vddl) - I(laser), averaged over 0.5 us once awake

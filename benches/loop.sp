@@ -10,7 +10,7 @@ V2 vdd2 0 {vdd2}
 VL vddl 0 {vddl}
 Vil vdd2 an 0
 Xlaser an cath laser vknee = {vknee}
-Xcore vdd1 vdd2 vddl 0 cath vz vzs en_ref_l en_mir_l en_reg_l
+Xcore vdd1 vdd2 vddl 0 cath vz vzs en_ref_l filt_l en_reg_l
 + b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_core
 
 * probe: voltage in series from vz to the sense input, current into the sense input

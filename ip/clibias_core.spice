@@ -1,6 +1,6 @@
 * clibias_core: analog blocks, level shifters and the vddl-good detector
 * vzs is the error amplifier's sense input; the level above ties it to vz.
-.subckt clibias_core vdd1 vdd2 vddl vss cath vz vzs en_ref_l en_mir_l en_reg_l
+.subckt clibias_core vdd1 vdd2 vddl vss cath vz vzs en_ref_l filt_l en_reg_l
 + b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l
 
 * vddl good
@@ -8,7 +8,7 @@ Xlgood vdd1 vddl vss lgood lgood_b lgood
 
 * shifters to vdd1
 Xs_ref en_ref_l en_ref en_ref_b vdd1 vddl lgood lgood_b vss lshift
-Xs_mir en_mir_l en_mir en_mir_b vdd1 vddl lgood lgood_b vss lshift
+Xs_filt filt_l filt filt_b vdd1 vddl lgood lgood_b vss lshift
 Xs_reg en_reg_l en_reg en_reg_b vdd1 vddl lgood lgood_b vss lshift
 Xs_b0 b0_l b0 b0_b vdd1 vddl lgood lgood_b vss lshift
 Xs_b1 b1_l b1 b1_b vdd1 vddl lgood lgood_b vss lshift
@@ -28,7 +28,7 @@ Xs_v5 v5_l v5 v5_b vdd2 vddl lgood lgood_b vss lshift
 Xref vdd1 vss en_ref en_ref_b ip_dac ip_rep ip_amp ip_sink in_amp ref_beta
 
 * mirror DAC
-Xbias vdd1 vss cath ip_dac en_ref en_ref_b en_reg en_reg_b b0 b1 b2 b3 b4 b0_b b1_b b2_b b3_b b4_b
+Xbias vdd1 vss cath ip_dac en_ref en_ref_b filt filt_b b0 b1 b2 b3 b4 b0_b b1_b b2_b b3_b b4_b
 + g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 icopy_a icopy_b dac_bias
 Xarray g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 vss dac_array
 

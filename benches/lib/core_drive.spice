@@ -3,7 +3,7 @@
 
 Ven en_s 0 {vddl}
 Ren_ref en_s en_ref_l 50
-Ren_mir en_s en_mir_l 50
+Rfilt en_s filt_l 50
 Ren_reg en_s en_reg_l 50
 
 Vb0 b0_s 0 {vddl * bit(code, 0)}

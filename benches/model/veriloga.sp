@@ -11,7 +11,7 @@ VL vddl 0 {vddl}
 Vil vdd2 an 0
 .save i(Vil)
 Xlaser an cath laser vknee = {vknee}
-Nclibias vdd1 vdd2 vddl 0 cath vz en_ref_l en_mir_l en_reg_l
+Nclibias vdd1 vdd2 vddl 0 cath vz en_ref_l filt_l en_reg_l
 + b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_fit
 
 .control
