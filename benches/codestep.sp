@@ -21,12 +21,22 @@ V2 vdd2 0 {vdd2}
 VL vddl 0 {vddl}
 Vil vdd2 an 0
 Xlaser an cath laser vknee = {vknee}
-Xcore vdd1 vdd2 vddl 0 cath vz vz en_l en_l en_l
+Xcore vdd1 vdd2 vddl 0 cath vz vz en_l filt_l en_l
 + b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_core
 
 * enables and knee code, static
 Ven en_s 0 {vddl}
 Ren en_s en_l 50
+
+* mirror-gate filter bypassed for 0.3 us from each step, as the sequencer does
+.param thold = 0.3u
+Vfu fu 0 PWL(0 1 {t1} 1 {t1 + tedge} 0 {t1 + thold} 0 {t1 + thold + tedge} 1
++ {t2} 1 {t2 + tedge} 0 {t2 + thold} 0 {t2 + thold + tedge} 1
++ {t3} 1 {t3 + tedge} 0 {t3 + thold} 0 {t3 + thold + tedge} 1
++ {t4} 1 {t4 + tedge} 0 {t4 + thold} 0 {t4 + thold + tedge} 1
++ {t5} 1 {t5 + tedge} 0 {t5 + thold} 0 {t5 + thold + tedge} 1)
+Bfs fs 0 V = v(fu) * v(vddl)
+Rfs fs filt_l 50
 Vv0 v0_s 0 {vddl * bit(vlr, 0)}
 Vv1 v1_s 0 {vddl * bit(vlr, 1)}
 Vv2 v2_s 0 {vddl * bit(vlr, 2)}

@@ -12,7 +12,7 @@ clibias iq: quiescent current at full code, laser current excluded, clock runnin
 * vlr 60 from the bench, because ngspice runs one d_cosim instance a deck. The sequencer's own
 * vddl current is not in the figure.
 Xseq clk rst_n pd code0 code1 code2 code3 code4 vlr0 vlr1 vlr2 vlr3 vlr4 vlr5
-+ en_ref en_mir en_reg bits0 bits1 bits2 bits3 bits4 q0 q1 q2 q3 q4 q5 ready vddl 0 seq_cosim
++ en_ref en_mir en_reg filt bits0 bits1 bits2 bits3 bits4 q0 q1 q2 q3 q4 q5 ready vddl 0 seq_cosim
 VL vddl 0 {vddl}
 
 Vhigh knee_hi 0 {vddl}
@@ -26,7 +26,7 @@ V2a vdd2a 0 {vdd2}
 VLa vddla 0 {vddl}
 Vila vdd2a ana 0
 Xlasera ana catha laser vknee = 1.0
-Xcorea vdd1a vdd2a vddla 0 catha vza vza en_ref en_reg en_reg bits0 bits1 bits2 bits3 bits4
+Xcorea vdd1a vdd2a vddla 0 catha vza vza en_ref filt en_reg bits0 bits1 bits2 bits3 bits4
 + q0 q1 q2 q3 q4 q5 clibias_core
 
 V1b vdd1b 0 {vdd}
@@ -34,7 +34,7 @@ V2b vdd2b 0 {vdd2}
 VLb vddlb 0 {vddl}
 Vilb vdd2b anb 0
 Xlaserb anb cathb laser vknee = 1.3
-Xcoreb vdd1b vdd2b vddlb 0 cathb vzb vzb en_ref en_reg en_reg bits0 bits1 bits2 bits3 bits4
+Xcoreb vdd1b vdd2b vddlb 0 cathb vzb vzb en_ref filt en_reg bits0 bits1 bits2 bits3 bits4
 + q0 q1 k2 k3 k4 k5 clibias_core
 
 * I(vdd1) + I(vdd2) + I(vddl) - I(laser), averaged over 0.5 us once awake

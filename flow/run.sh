@@ -102,7 +102,7 @@ puts "route_violations = [expr {$drc + $antenna}]"
 write_cdl -masters $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl \
   $results/6_final.cdl
 set ports {clk rst_n pd code0 code1 code2 code3 code4 vlr0 vlr1 vlr2 vlr3 vlr4 vlr5
-  en_ref en_mir en_reg bits0 bits1 bits2 bits3 bits4 vlr_q0 vlr_q1 vlr_q2 vlr_q3 vlr_q4 vlr_q5
+  en_ref en_mir en_reg filt bits0 bits1 bits2 bits3 bits4 vlr_q0 vlr_q1 vlr_q2 vlr_q3 vlr_q4 vlr_q5
   ready VDD VSS}
 
 # Bus ports lose their brackets. Inner names also lose escapes and the dollar sign, which

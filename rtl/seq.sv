@@ -1,14 +1,16 @@
 `timescale 1ns / 1ps
 
-// Power-up sequencer of the bias macro. Power-down (pd) or reset clears every enable and the
-// DAC bits at once, and on release a two-flop synchroniser starts the reference, after which
-// counted waits enable the mirror with its bits, the regulator and finally ready. While the
-// mirror is on, the bits register the code clamped to 4..24, so a new code reaches them at the
-// next edge. Every output comes straight from a flop and cannot glitch.
+// Power-up sequencer of the bias macro. Power-down (pd) or reset clears every enable, the filter
+// and the DAC bits at once, and on release a two-flop synchroniser starts the reference, after
+// which counted waits enable the mirror with its bits, the regulator and finally ready. While the
+// mirror is on, the bits take the registered code clamped to 4..24, so a new code reaches them at
+// the second edge, and the mirror-gate filter (filt), in from the regulator's enable, is bypassed
+// for FiltHold edges after each change of the bits. Every output comes straight from a flop.
 module seq #(
-    parameter int RefWait = 22,  // 0.44 us at 50 MHz
-    parameter int MirWait = 26,  // 0.52 us
-    parameter int RegWait = 20   // 0.40 us
+    parameter int RefWait  = 22,  // 0.44 us at 50 MHz
+    parameter int MirWait  = 26,  // 0.52 us
+    parameter int RegWait  = 20,  // 0.40 us
+    parameter int FiltHold = 15   // 0.30 us, at least 1
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -18,6 +20,7 @@ module seq #(
     output logic       en_ref,
     output logic       en_mir,
     output logic       en_reg,
+    output logic       filt,
     output logic [4:0] bits,
     output logic [5:0] vlr_q,
     output logic       ready
@@ -26,6 +29,7 @@ module seq #(
   localparam int MaxWait = (RefWait > MirWait) ? ((RefWait > RegWait) ? RefWait : RegWait)
                                                : ((MirWait > RegWait) ? MirWait : RegWait);
   localparam int CountBits = $clog2(MaxWait);
+  localparam int HoldBits = $clog2(FiltHold + 1);
   localparam logic [4:0] MinCode = 5'd4;
   localparam logic [4:0] MaxCode = 5'd24;
 
@@ -33,7 +37,9 @@ module seq #(
   logic [1:0]           sync;
   logic [3:0]           stage, stage_next;
   logic [CountBits-1:0] count, count_next;
-  logic [4:0]           code_clamped;
+  logic [4:0]           code_q, code_clamped, bits_next;
+  logic [HoldBits-1:0]  hold, hold_next;
+  logic                 filt_next;
 
   // pd clears asynchronously and only its release is synchronised
   assign clear_n = rst_n & ~pd;
@@ -62,24 +68,45 @@ module seq #(
     end
   end
 
-  // code clamp
+  // We clamp the registered code, never the input: a code sampled inside its setup window may
+  // register any pattern, 11111 included, and the clamp must see a settled value.
   always_comb begin
-    if (code < MinCode) code_clamped = MinCode;
-    else if (code > MaxCode) code_clamped = MaxCode;
-    else code_clamped = code;
+    if (code_q < MinCode) code_clamped = MinCode;
+    else if (code_q > MaxCode) code_clamped = MaxCode;
+    else code_clamped = code_q;
   end
 
-  // We register the bits from the mirror's next state, so they rise on the same edge as en_mir
-  // rather than through a gate on two flop outputs that could glitch.
+  // The bits follow the mirror's next state, so they rise on the same edge as en_mir rather
+  // than through a gate on two flop outputs that could glitch.
+  assign bits_next = stage_next[1] ? code_clamped : '0;
+
+  // The filter goes in on the edge en_reg rises even if the bits change on it, since only a change
+  // while en_reg is already high holds the filter out.
+  always_comb begin
+    hold_next = '0;
+    filt_next = 1'b0;
+    if (stage_next[2]) begin
+      if (stage[2] && bits_next != bits) hold_next = HoldBits'(FiltHold - 1);
+      else if (hold != '0) hold_next = hold - 1'b1;
+      else filt_next = 1'b1;
+    end
+  end
+
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      stage <= '0;
-      count <= '0;
-      bits  <= '0;
+      stage  <= '0;
+      count  <= '0;
+      code_q <= '0;
+      bits   <= '0;
+      hold   <= '0;
+      filt   <= 1'b0;
     end else begin
-      stage <= stage_next;
-      count <= count_next;
-      bits  <= stage_next[1] ? code_clamped : '0;
+      stage  <= stage_next;
+      count  <= count_next;
+      code_q <= code;
+      bits   <= bits_next;
+      hold   <= hold_next;
+      filt   <= filt_next;
     end
   end
 

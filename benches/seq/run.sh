@@ -9,7 +9,7 @@ mkdir -p "$out/cells"
 compile() {
   local log=$1
   shift
-  if ! iverilog -g2012 -s seq_tb "$@" 2> "$log"; then
+  if ! iverilog -g2012 "$@" 2> "$log"; then
     cat "$log" >&2
     exit 1
   fi
@@ -20,8 +20,20 @@ compile() {
 SEQ_DIR=$out TMPDIR=/tmp TERM=${TERM:-dumb} yosys -q -l "$out/yosys.log" -c scripts/seq.tcl
 python3 tools/strip_specify.py "$cells/sg13g2_stdcell.v" -o "$out/cells/sg13g2_stdcell.v" >&2
 
-compile "$out/rtl.compile.log" -o "$out/rtl.vvp" benches/seq/seq_tb.sv rtl/seq.sv
-compile "$out/netlist.compile.log" -o "$out/netlist.vvp" benches/seq/seq_tb.sv \
+# The bench takes the RTL's waits, which the netlist no longer carries.
+cat > "$out/waits.sv" <<'EOF'
+module seq_waits;
+  seq dut ();
+  initial $display("-Pseq_tb.RefWait=%0d -Pseq_tb.MirWait=%0d -Pseq_tb.RegWait=%0d -Pseq_tb.FiltHold=%0d",
+                   dut.RefWait, dut.MirWait, dut.RegWait, dut.FiltHold);
+endmodule
+EOF
+compile "$out/waits.compile.log" -o "$out/waits.vvp" -s seq_waits "$out/waits.sv" rtl/seq.sv
+read -r -a waits < <(vvp -n "$out/waits.vvp")
+echo "bench waits: ${waits[*]}" >&2
+
+compile "$out/rtl.compile.log" -s seq_tb "${waits[@]}" -o "$out/rtl.vvp" benches/seq/seq_tb.sv rtl/seq.sv
+compile "$out/netlist.compile.log" -s seq_tb "${waits[@]}" -o "$out/netlist.vvp" benches/seq/seq_tb.sv \
   "$out/cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" "$out/seq.v"
 
 # both runs, then the sum

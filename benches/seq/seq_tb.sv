@@ -1,23 +1,29 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench of the sequencer, with its reset test
-module seq_tb;
+// Self-checking bench of the sequencer, with its reset test. run.sh reads the waits from the RTL
+// and gives them to both models, since the netlist keeps no parameters.
+module seq_tb #(
+    parameter int RefWait,
+    parameter int MirWait,
+    parameter int RegWait,
+    parameter int FiltHold
+);
 
   localparam int Cycles = 30000;
   localparam int MaxReports = 20;
 
   // edges from the release of pd or reset to each enable
   localparam int RefEdge   = 3;
-  localparam int MirEdge   = RefEdge + 22;
-  localparam int RegEdge   = MirEdge + 26;
-  localparam int ReadyEdge = RegEdge + 20;
+  localparam int MirEdge   = RefEdge + RefWait;
+  localparam int RegEdge   = MirEdge + MirWait;
+  localparam int ReadyEdge = RegEdge + RegWait;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       pd = 1'b0;
   logic [4:0] code = 5'd12;
   logic [5:0] vlr = 6'd60;
-  logic       en_ref, en_mir, en_reg, ready;
+  logic       en_ref, en_mir, en_reg, filt, ready;
   logic [4:0] bits;
   logic [5:0] vlr_q;
 
@@ -39,9 +45,16 @@ module seq_tb;
   // reference model
   int         age;
   logic       armed = 1'b0;
+  logic [4:0] code_registered = 5'd0;
   logic [4:0] bits_expected;
+  logic [4:0] bits_before;
+  logic       en_reg_before;
+  int         edges_since_change = FiltHold;
+  logic       filt_expected = 1'b0;
   logic [5:0] vlr_expected;
   int         ready_count = 0;
+  int         filt_restarts = 0;
+  int         filt_returns = 0;
   int         clears_in_stage[5] = '{0, 0, 0, 0, 0};
 
   function automatic logic [4:0] clamp(input logic [4:0] value);
@@ -60,6 +73,8 @@ module seq_tb;
 
   // Inputs never change within 2 ns of an edge, so the model reads them here without a race.
   always @(posedge clk) begin
+    en_reg_before = age >= RegEdge;
+    bits_before = bits_expected;
     if (rst_n && !pd) begin
       if (age < ReadyEdge) begin
         age++;
@@ -68,14 +83,31 @@ module seq_tb;
     end else begin
       age = 0;
     end
-    bits_expected = (age >= MirEdge) ? clamp(code) : 5'd0;
+    bits_expected = (age >= MirEdge) ? clamp(code_registered) : 5'd0;
+    code_registered = (rst_n && !pd) ? code : 5'd0;
+
+    // The filter goes in with en_reg and stays out for FiltHold edges from each change of the
+    // bits while en_reg was already high.
+    if (age < RegEdge) begin
+      edges_since_change = FiltHold;
+    end else if (en_reg_before && bits_expected != bits_before) begin
+      if (edges_since_change < FiltHold) filt_restarts++;
+      edges_since_change = 0;
+    end else if (edges_since_change < FiltHold) begin
+      edges_since_change++;
+      if (edges_since_change == FiltHold) filt_returns++;
+    end
+    filt_expected = age >= RegEdge && edges_since_change >= FiltHold;
     vlr_expected  = rst_n ? vlr : 6'd0;
   end
 
   always @(posedge pd or negedge rst_n) begin
     clears_in_stage[stage_of(age)]++;
     age = 0;
+    code_registered = 5'd0;
     bits_expected = 5'd0;
+    edges_since_change = FiltHold;
+    filt_expected = 1'b0;
     if (!rst_n) begin
       vlr_expected = 6'd0;
       armed = 1'b1;
@@ -102,10 +134,21 @@ module seq_tb;
       compare("en_ref", en_ref, age >= RefEdge);
       compare("en_mir", en_mir, age >= MirEdge);
       compare("en_reg", en_reg, age >= RegEdge);
+      compare("filt", filt, filt_expected);
       compare("ready", ready, age >= ReadyEdge);
       compare("bits", bits, bits_expected);
       compare("vlr_q", vlr_q, vlr_expected);
+
+      // bits in 4..24, or 0 with the mirror off, whatever the model says
+      checks++;
+      if ($isunknown(bits) || (en_mir === 1'b1 ? bits < 5'd4 || bits > 5'd24 : bits != 5'd0))
+        report($sformatf("bits are %b with en_mir %b", bits, en_mir));
     end
+  endtask
+
+  task automatic expect_bits(input string when, input logic [4:0] expected);
+    checks++;
+    if (bits !== expected) report($sformatf("bits are %b %s, expected %0d", bits, when, expected));
   endtask
 
   // just after each edge, and just before the next, where a combinational path would show
@@ -129,7 +172,7 @@ module seq_tb;
   int         code_changes_ready = 0;
   int         low_codes_ready = 0;
   int         high_codes_ready = 0;
-  logic [4:0] code_next;
+  logic [4:0] code_next, code_before;
   logic [5:0] vlr_next;
 
   initial begin
@@ -191,6 +234,28 @@ module seq_tb;
       end
     end
 
+    // every code pattern while ready, two edges apart
+    @(posedge clk);
+    #5;
+    pd = 1'b0;
+    rst_n = 1'b1;
+    do begin
+      @(posedge clk);
+      #5;
+    end while (age < ReadyEdge);
+    code_before = code;
+    for (int pattern = 0; pattern < 32; pattern++) begin
+      code = pattern;
+      @(posedge clk);
+      #5;
+      expect_bits($sformatf("one edge after code %0d", pattern), clamp(code_before));
+      @(posedge clk);
+      #5;
+      expect_bits($sformatf("two edges after code %0d", pattern), clamp(pattern));
+      code_before = pattern;
+    end
+    repeat (FiltHold + 2) @(posedge clk);
+
     @(posedge clk);
     #2;
     require("ready reached", ready_count, 20);
@@ -198,11 +263,15 @@ module seq_tb;
     require("code 0..3 applied while ready", low_codes_ready, 5);
     require("code 25..31 applied while ready", high_codes_ready, 5);
     require("pd pulse shorter than a cycle", pd_pulses, 3);
+    require("filter hold restarted", filt_restarts, 10);
+    require("filter back in after a hold", filt_returns, 10);
     foreach (clears_in_stage[stage]) require($sformatf("clear in stage %0d", stage), clears_in_stage[stage], 3);
     $display("seq_tb: %0d checks over %0d cycles, ready reached %0d times, %0d pd pulses shorter than a cycle",
              checks, Cycles, ready_count, pd_pulses);
     $display("seq_tb: codes changed while ready %0d, of which %0d below 4 and %0d above 24",
              code_changes_ready, low_codes_ready, high_codes_ready);
+    $display("seq_tb: filter hold restarted %0d times, filter back in after a hold %0d times",
+             filt_restarts, filt_returns);
     $display("seq_tb: clears before en_ref, in the reference, mirror and regulator waits, and while ready: %0d %0d %0d %0d %0d",
              clears_in_stage[0], clears_in_stage[1], clears_in_stage[2], clears_in_stage[3], clears_in_stage[4]);
     $display("failures = %0d", failures);
