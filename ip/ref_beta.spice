@@ -17,7 +17,11 @@ XRs s2 vss vss rppd w=1u l=29.23u  ; sets the core current
 * CTAT branch, Vbe(Q1) over Rc, about 13 uA
 XM5 m5 a vdd1 vdd1 sg13_hv_pmos w=10u l=2u
 XM5c c b m5 vdd1 sg13_hv_pmos w=10u l=1u  ; saturated while b > c - |Vtp|
-XQ1 c bq vss vss npn13G2 Nx=1
+* Q1's collector hangs from c on the diode M8, so Vce = Vbe + Vgs(M6) - Vgs(M8). Tied to c,
+* Q1 would sit at 1.5 to 1.8 V and reach 2.1 V in a slow vdd1 ramp, where avalanche cancels
+* its base current.
+XM8 c c qc vss sg13_hv_nmos w=20u l=2u m=2  ; 2x M6 keeps Vce about 0.1 V above Vbe
+XQ1 qc bq vss vss npn13G2 Nx=1
 XM6 sb c bq vss sg13_hv_nmos w=20u l=2u  ; wide: low Vgs keeps c down for M5c
 XRc bq vss vss rppd w=1u l=205.8u
 XCc c vss cap_cmim w=10u l=10u  ; loop compensation
