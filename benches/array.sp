@@ -1,10 +1,4 @@
 clibias array: current ratios of the mirror array alone
-* The reference branch is dac_bias's: 100 uA through the cascode bias resistor, the reference
-* cascode and the reference device. Each group and each copy drains through its own cascode on
-* the same bias, so the array's drains settle where dref does (about 0.42 V at tt). The copies
-* feed PMOS diodes on vdd2 and the groups a fixed cathode level of 1.7 V.
-* ratio_err_pct: the worst group's error against 5 x 2^k times the reference current.
-* copy_a<k>_pct, copy_b<k>_pct: each copy against 1/200 of its group.
 .options method=gear reltol=1e-4
 
 * reference branch

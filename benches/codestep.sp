@@ -72,9 +72,8 @@ Xb4 b4_l vddl codebit k = 4
 .control
 alterparam ns_temp = $temp
 reset
-save i(Vil) v(vz) v(cath) v(xcore.xbias.vcasf) v(xcore.g)
+save i(Vil)
 tran 2n $&tend_s
-wrdata codestep.txt i(Vil) v(xcore.xbias.vcasf) v(xcore.g) v(vz) v(cath)
 set exc_worst = 0
 set settle_worst = 0
 foreach step 1 2 4 5

@@ -1,9 +1,4 @@
 clibias dac: mirror DAC headroom, ref_beta + dac_bias + dac_array
-* Codes 4, 14 and 24 (2, 7 and 12 mA); cath held at 0.66 V and 1.7 V (and 0.57 V, the ss_cold goal).
-* sat_pct: worst over the codes of 100 x I(0.66 V)/I(1.7 V). i<code>_ma: the DAC current at 1.7 V.
-* The mirror gate filter is engaged (filt high). Enables and bits come from logic sources through 50 ohm (100 ps edges); a DC sweep serves since
-* nothing is idle. ip_rep, ip_amp and ip_sink feed NMOS diodes, in_amp a PMOS diode on vdd2, and
-* icopy_a, icopy_b PMOS diodes on vdd2.
 .param code = 4 vc = 1.7
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}

@@ -1,8 +1,4 @@
 clibias start: ref_beta start-up from enable and from a slow vdd1 ramp
-* (a) vdd1 up, en stepped high at 0.5 us; (b) en tied to vdd1 while vdd1 ramps from 0 over 100 us.
-* t_start_us: the larger of the two times to within 5% of the final ip_dac current (for (b) from the
-* end of the ramp; 0 when it is already there), t_start05_us the same to 0.5%.
-* Loads as the real consumers: NMOS diodes on ip_dac, ip_rep, ip_amp, ip_sink, a PMOS diode on vdd2 at in_amp.
 .param ten = 0.5u tramp = 100u
 * gear: trapezoidal integration leaves a slow numerical drift in the OSDI devices' currents
 .options method=gear reltol=1e-4

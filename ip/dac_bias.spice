@@ -12,8 +12,10 @@ XRin ip_dac vcas vss rppd w=2u l=2u
 * 0.3 us at ss_cold. At 50 uA the recovery took over 1 us.
 
 * mirror gate filter
-* Bypassed while filt is low so that the mirror settles fast. Any error left between gref and g
-* when filt rises leaks out with the filter's time constant of several microseconds.
+* Bypassed while filt is low, through wake-up and for 0.3 us after each code change, so that
+* the mirror settles fast. A group switching on or off kicks g by up to 30 mV through its
+* units' gate charge, and any error left between gref and g when filt rises leaks out with
+* the filter's time constant of several microseconds.
 XRf gref g vss rppd w=0.5u l=770u  ; 400 kohm, pole near 50 kHz
 XFn gref filt_b g vss sg13_hv_nmos w=2u l=0.5u
 * The PMOS well sits on gref, not vdd1. Its junctions then couple no vdd1 ripple into g, and
@@ -21,6 +23,8 @@ XFn gref filt_b g vss sg13_hv_nmos w=2u l=0.5u
 XFp gref filt g gref sg13_hv_pmos w=4u l=0.5u
 
 * cascode gate line filter, against the reference's ripple times Rb
+* A group's cascode gates take their charge from this line, so it is bypassed with the mirror
+* gate and recovers from vcas within the same 0.3 us.
 XRf2 vcas vcasf vss rppd w=0.5u l=385u
 XFn2 vcas filt_b vcasf vss sg13_hv_nmos w=2u l=0.5u
 XFp2 vcas filt vcasf vdd1 sg13_hv_pmos w=4u l=0.5u
