@@ -2,14 +2,17 @@
 
 // Power-up sequencer of the bias macro. Power-down (pd) or reset clears every enable, the filter
 // and the DAC bits at once, and on release a two-flop synchroniser starts the reference, after
-// which counted waits enable the mirror with its bits, the regulator and finally ready. While the
-// mirror is on, the bits take the registered code clamped to 4..24, so a new code reaches them at
-// the second edge, and the mirror-gate filter (filt), in from the regulator's enable, is bypassed
-// for FiltHold edges after each change of the bits. Every output comes straight from a flop.
+// which counted waits enable the mirror with its bits, the regulator and finally ready. The bits
+// are the registered code clamped to 4..24, halved as a soft start from the mirror's enable until
+// StepWait edges after the regulator's so that the laser current does not overshoot, and a new
+// code reaches them at the second edge. The mirror-gate filter (filt), in from the regulator's
+// enable, is bypassed for FiltHold edges after each change of the bits, the step to the full code
+// included, and every output comes straight from a flop.
 module seq #(
     parameter int RefWait  = 22,  // 0.44 us at 50 MHz
     parameter int MirWait  = 26,  // 0.52 us
-    parameter int RegWait  = 20,  // 0.40 us
+    parameter int RegWait  = 40,  // 0.80 us, more than StepWait + FiltHold
+    parameter int StepWait = 20,  // 0.40 us from en_reg to the full code, at least 1
     parameter int FiltHold = 15   // 0.30 us, at least 1
 ) (
     input  logic       clk,
@@ -33,11 +36,17 @@ module seq #(
   localparam logic [4:0] MinCode = 5'd4;
   localparam logic [4:0] MaxCode = 5'd24;
 
+  // We want the full code and the filter back in before ready rises.
+  if (StepWait < 1 || RegWait <= StepWait + FiltHold) begin : g_wait_check
+    $error("seq: StepWait must be at least 1 and RegWait more than StepWait + FiltHold");
+  end
+
   logic                 clear_n;
   logic [1:0]           sync;
   logic [3:0]           stage, stage_next;
   logic [CountBits-1:0] count, count_next;
   logic [4:0]           code_q, code_clamped, bits_next;
+  logic                 full_code, full_code_next;
   logic [HoldBits-1:0]  hold, hold_next;
   logic                 filt_next;
 
@@ -76,9 +85,18 @@ module seq #(
     else code_clamped = code_q;
   end
 
+  // Soft start: the regulator's wait counts down from RegWait - 1, so it holds RegWait - StepWait
+  // just before the edge StepWait after the one that raised en_reg.
+  assign full_code_next = full_code
+                        | (stage[2] & ~stage[3] & count == CountBits'(RegWait - StepWait));
+
   // The bits follow the mirror's next state, so they rise on the same edge as en_mir rather
   // than through a gate on two flop outputs that could glitch.
-  assign bits_next = stage_next[1] ? code_clamped : '0;
+  always_comb begin
+    if (!stage_next[1]) bits_next = '0;
+    else if (full_code_next) bits_next = code_clamped;
+    else bits_next = code_clamped >> 1;
+  end
 
   // The filter goes in on the edge en_reg rises even if the bits change on it, since only a change
   // while en_reg is already high holds the filter out.
@@ -94,19 +112,21 @@ module seq #(
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      stage  <= '0;
-      count  <= '0;
-      code_q <= '0;
-      bits   <= '0;
-      hold   <= '0;
-      filt   <= 1'b0;
+      stage     <= '0;
+      count     <= '0;
+      code_q    <= '0;
+      full_code <= 1'b0;
+      bits      <= '0;
+      hold      <= '0;
+      filt      <= 1'b0;
     end else begin
-      stage  <= stage_next;
-      count  <= count_next;
-      code_q <= code;
-      bits   <= bits_next;
-      hold   <= hold_next;
-      filt   <= filt_next;
+      stage     <= stage_next;
+      count     <= count_next;
+      code_q    <= code;
+      full_code <= full_code_next;
+      bits      <= bits_next;
+      hold      <= hold_next;
+      filt      <= filt_next;
     end
   end
 

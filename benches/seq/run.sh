@@ -24,8 +24,8 @@ python3 tools/strip_specify.py "$cells/sg13g2_stdcell.v" -o "$out/cells/sg13g2_s
 cat > "$out/waits.sv" <<'EOF'
 module seq_waits;
   seq dut ();
-  initial $display("-Pseq_tb.RefWait=%0d -Pseq_tb.MirWait=%0d -Pseq_tb.RegWait=%0d -Pseq_tb.FiltHold=%0d",
-                   dut.RefWait, dut.MirWait, dut.RegWait, dut.FiltHold);
+  initial $display("-Pseq_tb.RefWait=%0d -Pseq_tb.MirWait=%0d -Pseq_tb.RegWait=%0d -Pseq_tb.StepWait=%0d -Pseq_tb.FiltHold=%0d",
+                   dut.RefWait, dut.MirWait, dut.RegWait, dut.StepWait, dut.FiltHold);
 endmodule
 EOF
 compile "$out/waits.compile.log" -o "$out/waits.vvp" -s seq_waits "$out/waits.sv" rtl/seq.sv

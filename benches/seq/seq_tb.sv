@@ -6,6 +6,7 @@ module seq_tb #(
     parameter int RefWait,
     parameter int MirWait,
     parameter int RegWait,
+    parameter int StepWait,
     parameter int FiltHold
 );
 
@@ -16,6 +17,7 @@ module seq_tb #(
   localparam int RefEdge   = 3;
   localparam int MirEdge   = RefEdge + RefWait;
   localparam int RegEdge   = MirEdge + MirWait;
+  localparam int StepEdge  = RegEdge + StepWait;
   localparam int ReadyEdge = RegEdge + RegWait;
 
   logic       clk = 1'b0;
@@ -46,6 +48,7 @@ module seq_tb #(
   int         age;
   logic       armed = 1'b0;
   logic [4:0] code_registered = 5'd0;
+  logic [4:0] code_clamped = 5'd4;
   logic [4:0] bits_expected;
   logic [4:0] bits_before;
   logic       en_reg_before;
@@ -83,7 +86,10 @@ module seq_tb #(
     end else begin
       age = 0;
     end
-    bits_expected = (age >= MirEdge) ? clamp(code_registered) : 5'd0;
+    code_clamped = clamp(code_registered);
+    if (age >= StepEdge) bits_expected = code_clamped;
+    else if (age >= MirEdge) bits_expected = code_clamped >> 1;
+    else bits_expected = 5'd0;
     code_registered = (rst_n && !pd) ? code : 5'd0;
 
     // The filter goes in with en_reg and stays out for FiltHold edges from each change of the
@@ -105,6 +111,7 @@ module seq_tb #(
     clears_in_stage[stage_of(age)]++;
     age = 0;
     code_registered = 5'd0;
+    code_clamped = clamp(5'd0);
     bits_expected = 5'd0;
     edges_since_change = FiltHold;
     filt_expected = 1'b0;
@@ -139,10 +146,12 @@ module seq_tb #(
       compare("bits", bits, bits_expected);
       compare("vlr_q", vlr_q, vlr_expected);
 
-      // bits in 4..24, or 0 with the mirror off, whatever the model says
+      // bits: clamped code, halved before the step, 0 with the mirror off, never above 24
       checks++;
-      if ($isunknown(bits) || (en_mir === 1'b1 ? bits < 5'd4 || bits > 5'd24 : bits != 5'd0))
-        report($sformatf("bits are %b with en_mir %b", bits, en_mir));
+      if ($isunknown(bits) || bits > 5'd24
+          || bits != (en_mir !== 1'b1 ? 5'd0 : age >= StepEdge ? code_clamped : code_clamped >> 1))
+        report($sformatf("bits are %b with en_mir %b, clamped code %0d and %0s code", bits, en_mir,
+                         code_clamped, age >= StepEdge ? "full" : "half"));
     end
   endtask
 
@@ -151,9 +160,12 @@ module seq_tb #(
     if (bits !== expected) report($sformatf("bits are %b %s, expected %0d", bits, when, expected));
   endtask
 
+  int steps_checked = 0;
+
   // just after each edge, and just before the next, where a combinational path would show
   always @(posedge clk) begin
     #1 check_outputs();
+    if (armed && age == StepEdge) steps_checked++;
     #18 check_outputs();
   end
 
@@ -170,6 +182,7 @@ module seq_tb #(
   int         pd_on, pd_off, rst_on, rst_off, code_at, vlr_at;
   int         pd_pulses = 0;
   int         code_changes_ready = 0;
+  int         code_changes_half = 0;
   int         low_codes_ready = 0;
   int         high_codes_ready = 0;
   logic [4:0] code_next, code_before;
@@ -223,6 +236,8 @@ module seq_tb #(
         if (offset == rst_on) rst_n = 1'b0;
         if (offset == rst_off) rst_n = 1'b1;
         if (offset == code_at) begin
+          // a change that reaches the bits before the step
+          if (age >= MirEdge && age + 2 < StepEdge && code_next != code) code_changes_half++;
           if (age >= ReadyEdge && code_next != code) begin
             code_changes_ready++;
             if (code_next <= 5'd3) low_codes_ready++;
@@ -265,11 +280,15 @@ module seq_tb #(
     require("pd pulse shorter than a cycle", pd_pulses, 3);
     require("filter hold restarted", filt_restarts, 10);
     require("filter back in after a hold", filt_returns, 10);
+    require("step to the full code checked", steps_checked, 20);
+    require("code changed under the half code", code_changes_half, 10);
     foreach (clears_in_stage[stage]) require($sformatf("clear in stage %0d", stage), clears_in_stage[stage], 3);
     $display("seq_tb: %0d checks over %0d cycles, ready reached %0d times, %0d pd pulses shorter than a cycle",
              checks, Cycles, ready_count, pd_pulses);
     $display("seq_tb: codes changed while ready %0d, of which %0d below 4 and %0d above 24",
              code_changes_ready, low_codes_ready, high_codes_ready);
+    $display("seq_tb: steps to the full code checked %0d times, codes changed under the half code %0d",
+             steps_checked, code_changes_half);
     $display("seq_tb: filter hold restarted %0d times, filter back in after a hold %0d times",
              filt_restarts, filt_returns);
     $display("seq_tb: clears before en_ref, in the reference, mirror and regulator waits, and while ready: %0d %0d %0d %0d %0d",
