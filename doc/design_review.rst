@@ -130,3 +130,62 @@ corners (R10 to R14). The last column names the bench, row or run that covers ea
      - the worked drop at code 24 in the datasheet (section Layout): 0.55 mV worst from the tap
        point to a unit's source, against 1 mV. It is worked by hand from the drawn geometry and
        the kit's sheet resistances, because the sign-off extraction is capacitance only
+
+Review of the landed design
+---------------------------
+
+The signed-off macro was read again for what holds in use: a code changed while ready, many
+wake-ups, and every npn13G2 of the macro rather than the replica's alone. The benches and rows
+named in the last column were added or changed for these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - A code change while ready (15 to 16, tt, knee 1.3 V) dropped the laser from 7.50 to
+       0.08 mA for about 2 us, because the new group's cascode gates drew the filtered cascode
+       line from 1.31 to 0.56 V.
+     - breaks the macro in use
+     - the sequencer's filt output bypasses the mirror-gate and cascode-line filters for 0.3 us
+       after each change of the bits, so both recover from the reference branch
+     - codestep bench at the three corners and both knees: row codestep_settle (met) and row
+       codestep_excursion, which stays open on signoff/pending after three recorded attempts
+       (design-failure notes, section In use); the planted fault dac_filter_on_en_reg, aimed at
+       codestep_settle; codestep at the 24 crossings (make crossings)
+   * - R16
+     - Wake-up peaked 20 to 26% above final at code 4 and at 13.75 mA at code 24, ff_hot.
+     - threatens the laser
+     - the mirror starts with half the code and the full code follows 0.4 us after the
+       regulator's enable
+     - wake bench's peak_pct, rows wake_peak and wake_peak_low_knee (codes 4 and 24, both knees,
+       three corners)
+   * - R17
+     - Ready rose 1.41 us after release, and at ss_cold, code 4 the current then left the 1%
+       band (-1.74%).
+     - breaks the meaning of ready
+     - ready 40 cycles (0.8 us) after the regulator's enable, and a charge dummy on the replica's
+       bias-filter bypass, whose release had left a 1% tail
+     - wake bench's ready_err_pct, rows ready_settled and ready_settled_low_knee
+   * - R18
+     - ref_beta's Q1 sat at Vce 1.81 V at ss_cold (1.83 V in start-up); only the replica's npn
+       were watched.
+     - reliability hazard on silicon
+     - Q1's collector hangs from c on a diode of twice M6's size, so Vce is about 0.1 V above
+       Vbe
+     - wake bench's vce_all_max_v, rows npn_vce_all and npn_vce_all_low_knee; start bench with
+       a Vce probe at the three corners and 16 crossings (development runs, in the
+       design-failure notes)
+   * - R19
+     - The code was clamped before its register, so a torn sample could register 11111
+       (15.5 mA).
+     - threatens the laser
+     - code registered, then clamped and registered into the bits; the datasheet says that code
+       and vlr are launched from clk or changed in power-down
+     - the sequencer's self-checking bench (every one of the 32 code patterns while ready, and
+       the bits never above 24 at any edge), row seq_bench

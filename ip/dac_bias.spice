@@ -16,7 +16,7 @@ XRin ip_dac vcas vss rppd w=2u l=2u
 * the mirror settles fast. A group switching on or off kicks g by up to 30 mV through its
 * units' gate charge, and any error left between gref and g when filt rises leaks out with
 * the filter's time constant of several microseconds.
-XRf gref g vss rppd w=0.5u l=770u  ; 400 kohm, pole near 50 kHz
+XRf gref g vss rppd w=0.5u l=770u  ; 400 kohm, pole near 24 kHz with the array's gate
 XFn gref filt_b g vss sg13_hv_nmos w=2u l=0.5u
 * The PMOS well sits on gref, not vdd1. Its junctions then couple no vdd1 ripple into g, and
 * without body effect its charge cancels most of the NMOS's when the bypass opens.

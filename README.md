@@ -4,8 +4,9 @@ clibias is the laser-bias hard macro of a VCSEL transmitter on IHP SG13G2. A bin
 mirror DAC sinks 2 to 12 mA (0.5 mA steps) from the laser cathode, and a series regulator holds the
 back-termination node Vz at Vdd2 minus the voltage of a Vbe-multiplier replica. The replica is set
 to the laser's knee and adds the laser's 20 ohm drop from a 1/200 copy of the DAC current, so Vz sits
-at the cathode voltage at every code, the 50 ohm termination carries no DC current, and the laser
-receives the whole DAC current whatever its anode supply Vdd2 does. This is the pseudo-balanced
+near the cathode voltage at every code, the 50 ohm termination carries only the stray current that
+the replica's error drives (up to 0.74 mA at ff_hot, code 24), and the laser current stays put
+whatever its anode supply Vdd2 does. This is the pseudo-balanced
 regulator of "SiGe Driver Circuit for Short-Reach Applications and Beyond" (Section III-B) with a
 current-tracking replica. The replica's knee code is a string of temperature-flat steps in series
 with a fixed multiplier that falls about 2 mV/K like the laser, so it tracks the laser at every knee.
@@ -95,19 +96,25 @@ Run: CI run of .ci/run in a fresh clone of commit 1fb0292 with an empty HOME, 20
 | pd | 1.2 V input | | power-down, active high, asynchronous |
 | code[4:0] | 1.2 V input | 4 to 24 | DAC code, 0.5 mA a step |
 | vlr[5:0] | 1.2 V input | 0 to 63 | replica knee, 1.000 V + 5 mV a step at 27 C |
-| ready | 1.2 V output | | high once the laser current is set |
+| ready | 1.2 V output | | high once the laser current and Vz are within 1% of final (1.82 us after release) |
 
 Program vlr once to the laser's knee at 27 C (the voltage at 6 mA less 20 ohm times 6 mA), set
 code, and release pd with the clock running. The sequencer enables the reference, the mirror with
-its bits and then the regulator, and raises ready about 1.4 us after release. A code outside 4 to
-24 drives the nearer end, and a new code while ready reaches the DAC on the next clock edge.
+its bits (half the code at first) and then the regulator, steps to the full code 0.4 us later,
+and raises ready 1.82 us after release. A code outside 4 to 24 drives the nearer end. A new code
+while ready reaches the DAC on the second clock edge and settles to 1% within 0.3 us, but a change
+that switches groups off and on together (15 to 16, 4 to 24) dips the laser current for 0.1 to
+0.2 us (see the datasheet). code and vlr must be launched from clk, or changed in power-down.
 
 ## Tools
 
 The project needs ngspice 45, OpenVAF (the Verilog-A model), Yosys with read_slang, Icarus Verilog,
 OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (the sequencer's flow), Magic (the array's layout
-script), KLayout (the layout's picture), Python 3.11 with NumPy, pytest and matplotlib, the IHP
-SG13G2 kit under $PDK_ROOT, and the machine's `signoff` command. `signoff` is the project's
+script), KLayout (the layout's picture), Python 3 with NumPy, pytest and matplotlib, the IHP
+SG13G2 kit under $PDK_ROOT, and the machine's `signoff` command. CI takes Python and its packages
+from the distribution (python3-numpy, python3-pytest, python3-matplotlib) and runs them from a
+virtual environment of its own, build/venv, because the distribution's interpreter is externally
+managed. `signoff` is the project's
 sign-off: it runs the benches at every corner, KLayout's DRC, Magic's extraction and Netgen's LVS on
 the drawn array, and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.

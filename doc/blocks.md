@@ -35,7 +35,7 @@ Every output carries no current while en is low.
 | ka0 .. ka4, kb0 .. kb4 | analog | drains of the two replica copies of each group, 1/200 of the group, each a stack of ten unit-length segments inside the array |
 | cath | sink | the DAC output, 0.5 mA x code, through the bit cascodes |
 | en, en_b | vdd1 logic | reference enable (en_ref), so the mirror gate and cascode bias settle before the bits switch; off clamps both to vss |
-| filt, filt_b | vdd1 logic | gate filter engaged while filt is high (en_reg); bypassed while the mirror settles |
+| filt, filt_b | vdd1 logic | mirror-gate and cascode-line filters engaged while filt is high; the sequencer holds filt low until the regulator's enable and for 0.3 us after each change of the bits |
 | b0 .. b4, b0_b .. b4_b | vdd1 logic | DAC bits, already gated by the mirror enable |
 | icopy_a, icopy_b | sink | two equal copies of the DAC current divided by 200 (2.5 uA a unit) |
 
@@ -45,14 +45,14 @@ From vdd2 down: six switched rppd segments carrying the 60 uA bias (the knee ste
 flat in temperature), the npn13G2 Vbe multiplier fixed at 1.000 V and about -1.9 mV/K, the multiplier's
 lower node (low), and R_ir = 4 kohm of rppd carrying copy a down to vrep.
 
-`.subckt replica vdd2 vss ip_rep en en_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b icopy_a icopy_b vrep fast`
+`.subckt replica vdd2 vss ip_rep en en_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b icopy_a icopy_b vrep fast fast_b`
 
 | port | kind | value |
 |---|---|---|
 | vrep | analog | vdd2 - Vlr, Vlr = 1.000 V + 5 mV x vlr + 20 ohm x I_dac at 27 C, falling about 2 mV/K at every vlr; drives a MOS gate only |
 | v0 .. v5, v0_b .. v5_b | vdd2 logic | knee code |
 | en, en_b | vdd1 logic | en_ref; acts on NMOS devices only |
-| fast | vdd1 logic | bias filter bypassed while high (en_reg_b) |
+| fast, fast_b | vdd1 logic | bias filter bypassed while fast is high (en_reg_b); fast_b drives the bypass's charge dummy |
 | icopy_a, icopy_b | sink (from dac_bias) | copy a is sunk at vrep through R_ir, copy b feeds a PMOS mirror on vdd2 that returns the copy to the multiplier's lower node |
 
 ## erramp (input pair on vdd2, second stage on vdd1)
@@ -98,13 +98,15 @@ low and outb high, whatever in and vddl do. lgood (on vdd1) is high once vddl pa
 
 ## seq (vddl)
 
-`module seq (clk, rst_n, pd, code[4:0], vlr[5:0], en_ref, en_mir, en_reg, bits[4:0], vlr_q[5:0], ready)`
+`module seq (clk, rst_n, pd, code[4:0], vlr[5:0], en_ref, en_mir, en_reg, filt, bits[4:0], vlr_q[5:0], ready)`
 
 Synthesised to sg13g2_stdcell. The whole-circuit benches run the synthesised netlist through
 d_cosim in Icarus, and the routed netlist from the OpenROAD flow runs in ngspice from the kit's
-transistor-level cells (make sim-cells). The DAC bits register the code clamped to 4..24.
+transistor-level cells (make sim-cells). The code is registered, then clamped to 4..24 and
+registered again into the DAC bits, which carry half the code from the mirror's enable until
+0.4 us after the regulator's. en_mir gates the bits inside the sequencer and drives no shifter.
 
 | shifter rail | signals |
 |---|---|
-| vdd1 | en_ref, en_mir, en_reg, bits[4:0] |
+| vdd1 | en_ref, filt, en_reg, bits[4:0] |
 | vdd2 | vlr_q[5:0] |

@@ -39,7 +39,7 @@ The model's figures come from the Verilog-A model, fitted in the same run.
 | pd | 1.2 V input | | power-down, active high, asynchronous |
 | code[4:0] | 1.2 V input | 4 to 24 | DAC code |
 | vlr[5:0] | 1.2 V input | 0 to 63 | replica knee code |
-| ready | 1.2 V output | | high once the laser current is set |
+| ready | 1.2 V output | | high once the laser current and Vz are within 1% of final (1.82 us after release) |
 
 Vdd2 may lie above or below Vdd1. Every n-well on a vdd2-referenced node ties to vdd2, and the
 replica's switches are driven from level shifters on vdd2. While vddl is absent, lgood holds every
@@ -69,18 +69,30 @@ The corners used throughout are tt (2.5 V, Vdd2 2.5 V, vddl 1.2 V, 27 C), ss_col
 | vlr[5:0] | replica knee, 1.000 V + 5 mV x vlr at 27 C; program the laser's voltage at 6 mA less 120 mV |
 | pd | power-down, asserted asynchronously; its release is synchronised to clk |
 | rst_n | asynchronous reset of the sequencer |
-| ready | high once the laser current is set |
+| ready | high once the laser current and Vz are within 1% of final |
 
 On release of pd, the two-flop synchroniser enables the reference on the third clock edge, and
-counted waits then enable the mirror with its DAC bits 22 cycles later (0.44 us), the regulator 26
-cycles after that, and raise ready 20 cycles later, 1.42 us after release at 50 MHz. Before the
-regulator is enabled Vz floats on its decoupling at the cathode voltage, so the laser already
-carries the DAC current, and the regulator then trims Vz onto the replica. pd and rst_n clear every
-output at once, without waiting for a clock edge.
+counted waits then enable the mirror 22 cycles later (0.44 us), the regulator 26 cycles after
+that, and raise ready 40 cycles later, 1.82 us after release at 50 MHz. The mirror starts with
+half the code (code 24 starts at 6 mA), and the full code follows 20 cycles after the regulator's
+enable. The regulator's sink comes on and trims Vz onto the replica while the laser carries only
+half its current, so the last step approaches the final current from below (the peak over the
+final current is 2.3% at worst in the CI run named below). Before
+the regulator is enabled, Vz floats on its decoupling at the cathode voltage. pd and rst_n clear
+every output at once, without waiting for a clock edge.
 
-The DAC bits are registered from code[4:0] clamped to 4..24, so a code below 4 sets 2 mA and a code
-above 24 sets 12 mA. A code change while ready reaches the DAC on the next clock edge. Every output
-of the sequencer comes straight from a flip-flop.
+code[4:0] is registered as it comes, then clamped to 4..24 and registered again into the DAC
+bits, so a code below 4 sets code 4 and a code above 24 sets code 24, and a sample torn between
+two codes never reaches the DAC above code 24. A new code reaches the DAC on the second clock edge
+and then holds the mirror-gate and cascode-line filters out for 0.3 us, which lets the mirror
+settle to 1% of the new current within 0.27 us. code and vlr must be launched from clk, or changed
+in power-down. Every output of the sequencer comes straight from a flip-flop.
+
+A code change while ready is not glitch-free. The groups switch at their cascode gates, and a
+change that switches groups off and on together (15 to 16, 4 to 24) takes the laser current
+outside the two codes' currents for about 0.1 to 0.2 us, down to about 0.4 mA at worst (codestep
+bench, row codestep_excursion, which stays open on the pending list). A system that must not see
+that should change the code in power-down.
 
 ## Characteristics
 

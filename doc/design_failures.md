@@ -71,8 +71,8 @@ run says so.
 - **Source switch weakened the ripple feedforward.** Rejection at ff_hot fell to -32.6 dB. The
   switch is 90 um wide and the feedforward capacitor 3.4 um square.
 - **Overshoot at code 4.** The sink's first 1 mA arrives in about 70 ns, faster than M0 follows,
-  and the laser current peaks 12.7% (tt) and 17.8% (ff_hot) above its final value before it
-  settles within the wake-up limit. Not fixed.
+  and the laser current peaked 20 to 26% above its final value at code 4 (CI's wake runs of
+  2e095d3). Mended by the sequencer's half-code soft start (see "In use").
 - **Loop open at a crossed corner.** At ss, 85 C, Vdd1 2.375 V and Vdd2 2.7 V with the 1.0 V knee
   at code 24, the first circuit let 0.85 mA flow from the cathode into Vz. That was the class-A
   sink's own current with M0 cut off, so the loop bench found no crossover (row pm_reg_cross).
@@ -149,6 +149,60 @@ run says so.
   -33.0 dB at worst (ff_hot), with the phase margin at 64.7 deg and wake-up at 1.63 us (signoff
   sim of the psrr, loop and wake benches on 49473dd, schematic with the extracted array).
 
+## In use
+
+Figures in this section come from development runs of `signoff sim` with the named bench at the
+named corner, on copies of the tree (schematic blocks with the extracted array), unless a CI run
+is named.
+
+- **Code change while ready dropped the laser to 0.08 mA.** A group's cascode gates (about 2.2 pF
+  for the 16 group) take their charge from the filtered cascode line, which held 2.4 pF behind
+  200 kohm, so the line fell from 1.31 to 0.5 V and recovered with a time constant of over 1 us.
+  With an ideal line and an unfiltered mirror gate, two more causes showed (codestep bench, tt,
+  knee 1.3 V): a group's units switch between triode and saturation, and the change of their gate
+  charge kicks the mirror gate by up to 30 mV (4 to 24 peaked 27% high), and at the major carry
+  (15 to 16) the four small groups switch off before the large one is on, a dip to 1.6 mA. Both
+  are in the nature of a binary mirror DAC whose groups are switched at their cascode gates.
+  First attempt, taken: filt, a sequencer output, bypasses the mirror-gate and cascode-line
+  filters for 0.3 us after each change of the bits, so both recover from the reference branch.
+  The laser current then settles to 1% within 0.22 to 0.27 us at every corner and both knees,
+  but the excursion outside the two codes' currents is 82 to 86% (dips while the new group's
+  gates draw the line down). Second attempt: 30 pF on the cascode line, 16 kohm for the same
+  pole, and the line filter held in during code changes. The excursion was 75% and settling
+  slowed to 0.86 us, because the line recovered through 16 kohm. Not taken. Third attempt:
+  bit switches scaled with their group, for equal turn-on and turn-off times. The faster
+  switching drew the line down harder, 94%. Not taken. The settling row is met, and the
+  excursion row stays open. Only steering each group's current between the cathode and a dump
+  while it changes, with the unit drains held still, removes the carry glitch, and that needs
+  per-group steering devices, their gate drives and more sequencer phases.
+- **Wake-up peaked 20 to 26% at code 4.** See the overshoot note under "Regulator". First attempt:
+  a slower sink soft start (0.5 us) and a 2 mA pre-set of M0 through a resistor while the
+  regulator is off. The pre-set left Vz 140 mV above the replica, and on release the amplifier's
+  strong pull-up slewed M0 off, a 40% peak (tt, code 4). Second attempt: the regulator enabled
+  60 ns after the mirror, with a code ramp. The amplifier's bias lines, charged from 10 uA, had
+  not settled, and the current fell to -35% with a tail of microseconds. Third attempt: the sink
+  enabled with the reference and M0 pre-set from a mirror of the sink. On release, the second
+  stage's share of the pre-set current drove the gate up by 0.2 V, and ss_cold peaked 11%.
+  Taken: the sequencer enables the mirror with half the code and steps to the full code 0.4 us
+  after the regulator's enable, so the sink's turn-on and the regulator's trim of the stray
+  current happen at half current, and the last step approaches from below. The peak is 2.3% at
+  worst and t_wake 1.68 us (wake bench, three corners, both knees, codes 4 and 24).
+- **Tail of 1% after the regulator's enable.** The replica's bias filter is bypassed until the
+  regulator is enabled, and the bypass switch released its channel charge onto the filter
+  capacitor as it opened. That moved the knee steps' bias by about 1% and the laser current by up
+  to 1.5% at code 4, decaying with the filter's 0.8 us, so ready could rise outside the 1% band
+  (-1.74% at ss_cold in CI's wake run of 2e095d3). A half-size dummy switch driven the other way
+  takes the charge back, and the worst error from ready on is now 0.68%.
+- **The reference's npn at Vce 1.81 V.** Q1's collector sat at Vbe plus M6's Vgs, 1.81 V at
+  ss_cold, and a slow Vdd1 ramp took it to 2.13 V, because c follows vdd1 while M6 is in triode.
+  A diode of twice M6's size now hangs Q1's collector from c, so Vce is about 0.1 V above Vbe:
+  0.87 V steady at ss_cold and 1.23 V at worst in a ramp at a crossing (start bench with a Vce
+  probe, 16 crossings). The CTAT loop's overshoot rose from 0.3 to 1.3% from the small pole at the
+  collector.
+- **A torn code sample could reach 15.5 mA.** The code was clamped before its register, so a code
+  sampled inside its setup window could register 11111. The code is now registered, then clamped
+  and registered again into the bits, one clock later.
+
 ## Logic interface
 
 - **lgood drew 0.41 uA at ff_hot** with four 10 um pull-ups in series; six bring it to 0.27 uA.
@@ -170,6 +224,11 @@ run says so.
   mirror is on. The zero-delay bench cannot see such a glitch, so the structure itself was changed.
 
 ## Benches
+
+- **Python in CI.** With a PATH of the system directories alone, python3 is the distribution's
+  3.13, which is externally managed, and pip refused to install, so CI failed. CI now installs
+  NumPy, pytest and matplotlib from the distribution and makes a virtual environment of its own on
+  top of them.
 
 - **d_cosim after reset.** A control-section `reset` re-creates the co-simulation with no ports, and
   a second d_cosim instance in one run gets none either. Benches with the sequencer run one
