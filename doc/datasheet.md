@@ -199,6 +199,70 @@ brings, and before M0's length went from 0.7 to 1.3 um; the design-failure notes
 the three attempts. What limits it there is a bump from 100 kHz to 3 MHz at code 4 with the 1.3 V
 knee.
 
+The code step and the wake-up were run at the same crossings after the in-use changes, with the
+1.3 V knee, and wake-up at code 4 (`make crossings` for the codestep and wake benches only, on
+commit 89c775d, development runs, schematic with the extracted array). Settling after a code
+change and every wake-up figure hold at every crossing. The code step's excursion misses
+everywhere, as at the locked corners (see Programming).
+
+| Corner | Temp (C) | Vdd1 (V) | Vdd2 (V) | codestep.settle_us | codestep.excursion_pct |
+|---|---|---|---|---|---|
+| limit | | | | at most 1 us | at most 5 % |
+| worst | | | | 0.309 | **90.49 miss** |
+| ff_bcs | -20 | 2.375 | 2.2 | 0.2492 | **87.29 miss** |
+| ff_bcs | -20 | 2.375 | 2.7 | 0.2359 | **86.81 miss** |
+| ff_bcs | -20 | 2.625 | 2.2 | 0.2421 | **86.59 miss** |
+| ff_bcs | -20 | 2.625 | 2.7 | 0.2277 | **86.11 miss** |
+| ff_wcs | -20 | 2.375 | 2.2 | 0.2493 | **79.38 miss** |
+| ff_wcs | -20 | 2.375 | 2.7 | 0.2458 | **78.72 miss** |
+| ff_wcs | -20 | 2.625 | 2.2 | 0.2465 | **78.7 miss** |
+| ff_wcs | -20 | 2.625 | 2.7 | 0.2428 | **78.01 miss** |
+| ff_wcs | 85 | 2.375 | 2.2 | 0.3004 | **79.05 miss** |
+| ff_wcs | 85 | 2.375 | 2.7 | 0.3004 | **78.37 miss** |
+| ff_wcs | 85 | 2.625 | 2.2 | 0.3004 | **78.03 miss** |
+| ff_wcs | 85 | 2.625 | 2.7 | 0.3003 | **77.31 miss** |
+| ss_bcs | -20 | 2.375 | 2.2 | 0.2789 | **89.63 miss** |
+| ss_bcs | -20 | 2.375 | 2.7 | 0.2667 | **89.35 miss** |
+| ss_bcs | -20 | 2.625 | 2.2 | 0.256 | **88.48 miss** |
+| ss_bcs | -20 | 2.625 | 2.7 | 0.2411 | **88.14 miss** |
+| ss_bcs | 85 | 2.375 | 2.2 | 0.2432 | **90.49 miss** |
+| ss_bcs | 85 | 2.375 | 2.7 | 0.2424 | **90.13 miss** |
+| ss_bcs | 85 | 2.625 | 2.2 | 0.2338 | **89.22 miss** |
+| ss_bcs | 85 | 2.625 | 2.7 | 0.2315 | **88.81 miss** |
+| ss_wcs | 85 | 2.375 | 2.2 | 0.309 | **82.85 miss** |
+| ss_wcs | 85 | 2.375 | 2.7 | 0.3079 | **82.35 miss** |
+| ss_wcs | 85 | 2.625 | 2.2 | 0.3061 | **81.42 miss** |
+| ss_wcs | 85 | 2.625 | 2.7 | 0.3051 | **80.86 miss** |
+
+| Corner | Temp (C) | Vdd1 (V) | Vdd2 (V) | wake.peak_pct | wake.ready_err_pct | wake.t_wake_us |
+|---|---|---|---|---|---|---|
+| limit | | | | at most 5 % | at most 1 % | at most 2 us |
+| worst | | | | 2.701 | 0.5503 | 1.71 |
+| ff_bcs | -20 | 2.375 | 2.2 | 0.787 | 0.3495 | 1.471 |
+| ff_bcs | -20 | 2.375 | 2.7 | 0.7822 | 0.3552 | 1.469 |
+| ff_bcs | -20 | 2.625 | 2.2 | 0.8561 | 0.2831 | 1.473 |
+| ff_bcs | -20 | 2.625 | 2.7 | 0.8478 | 0.2891 | 1.472 |
+| ff_wcs | -20 | 2.375 | 2.2 | 0.5477 | 0.1816 | 1.522 |
+| ff_wcs | -20 | 2.375 | 2.7 | 0.5167 | 0.1728 | 1.522 |
+| ff_wcs | -20 | 2.625 | 2.2 | 0.5398 | 0.1221 | 1.521 |
+| ff_wcs | -20 | 2.625 | 2.7 | 0.5114 | 0.1232 | 1.521 |
+| ff_wcs | 85 | 2.375 | 2.2 | 1.512 | 0.3432 | 1.71 |
+| ff_wcs | 85 | 2.375 | 2.7 | 1.433 | 0.3051 | 1.709 |
+| ff_wcs | 85 | 2.625 | 2.2 | 1.472 | 0.3207 | 1.709 |
+| ff_wcs | 85 | 2.625 | 2.7 | 1.389 | 0.283 | 1.708 |
+| ss_bcs | -20 | 2.375 | 2.2 | 0.8456 | 0.4321 | 1.465 |
+| ss_bcs | -20 | 2.375 | 2.7 | 0.8342 | 0.436 | 1.464 |
+| ss_bcs | -20 | 2.625 | 2.2 | 1.069 | 0.4117 | 1.547 |
+| ss_bcs | -20 | 2.625 | 2.7 | 1.052 | 0.4155 | 1.541 |
+| ss_bcs | 85 | 2.375 | 2.2 | 2.701 | 0.5503 | 1.709 |
+| ss_bcs | 85 | 2.375 | 2.7 | 2.669 | 0.5478 | 1.664 |
+| ss_bcs | 85 | 2.625 | 2.2 | 2.534 | 0.5479 | 1.709 |
+| ss_bcs | 85 | 2.625 | 2.7 | 2.501 | 0.5446 | 1.661 |
+| ss_wcs | 85 | 2.375 | 2.2 | 0.7805 | 0.3966 | 1.641 |
+| ss_wcs | 85 | 2.375 | 2.7 | 2.166 | 0.4643 | 1.673 |
+| ss_wcs | 85 | 2.625 | 2.2 | 0.1052 | 0.1912 | 1.584 |
+| ss_wcs | 85 | 2.625 | 2.7 | 0.1089 | 0.2479 | 1.598 |
+
 ## Rejection at every code
 
 `make sweep-rejection` runs the psrr bench at every code from 4 to 24, both knees, at the three
