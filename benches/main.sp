@@ -12,7 +12,7 @@ clibias main: whole circuit woken by the sequencer, then Vdd2 stepped from 2.2 t
 .csparam tpd_s = {tpd}
 
 V1 vdd1 0 {vdd}
-V2 vdd2 0 PWL(0 2.2 5u 2.2 5.1u 2.7)
+V2 vdd2 0 PWL(0 2.2 8u 2.2 8.1u 2.7)
 VL vddl 0 {vddl}
 Vil vdd2 an 0
 Xlaser an cath laser vknee = {vknee}
@@ -20,22 +20,42 @@ Xdut vdd1 vdd2 vddl 0 cath clk rst_n pd code0 code1 code2 code3 code4
 + vlr0 vlr1 vlr2 vlr3 vlr4 vlr5 ready clibias_cosim
 
 * the high knee at 12 mA leaves the DAC 0.66 V at Vdd2 2.2 V
+* The mirror gate g settles through its filter with about 7 us. The wake leaves it a little off
+* and the step kicks it through the cascode line, so the step comes at 8 us and the current
+* after it is taken 5 to 9 us later. A window whose halves differ by more than a tenth of the
+* 3% limit gives no di_pct.
 .control
 save i(Vil) v(ready)
-tran 2n 8u
-meas tran ilow avg i(Vil) from = 4.6u to = 5u
-meas tran ihigh avg i(Vil) from = 7.6u to = 8u
+tran 2n 17u
+meas tran ilow avg i(Vil) from = 7u to = 8u
+meas tran ilow_first avg i(Vil) from = 7u to = 7.5u
+meas tran ilow_second avg i(Vil) from = 7.5u to = 8u
+meas tran ihigh avg i(Vil) from = 13u to = 17u
+meas tran ihigh_first avg i(Vil) from = 13u to = 15u
+meas tran ihigh_second avg i(Vil) from = 15u to = 17u
 let vh = vhalf
 meas tran tready when v(ready) = $&vh rise = 1
 let tready_us = (tready - tpd_s) * 1e6
 let di = 100 * abs(ihigh - ilow) / inom
+let drift_low = 200 * (ilow_second - ilow_first) / inom
+let drift_high = 200 * (ihigh_second - ihigh_first) / inom
+let drift = abs(drift_low)
+if abs(drift_high) > drift
+  let drift = abs(drift_high)
+end
 let err = 100 * abs(ilow - inom) / inom
 let err_high = 100 * abs(ihigh - inom) / inom
 if err_high > err
   let err = err_high
 end
 echo "ilaser at 2.2 V $&ilow A, at 2.7 V $&ihigh A, nominal $&inom A"
-echo "di_pct = $&di"
+echo "drift_low_pct = $&drift_low"
+echo "drift_high_pct = $&drift_high"
+if drift > 0.3
+  echo "no di_pct: the laser current still drifts $&drift % of nominal across a window"
+else
+  echo "di_pct = $&di"
+end
 echo "abs_err_pct = $&err"
 echo "t_ready_us = $&tready_us"
 .endc

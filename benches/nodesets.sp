@@ -1,5 +1,5 @@
 clibias nodesets: the core's operating point at each knee and code, for benches/lib/nodesets.spice
-* Run by make nodesets at the three corners and at the stray bench's mismatch condition,
+* Run by make nodesets at the three corners and at ss, 85 C and Vdd2 2.7 V (a crossing row of the stray bench),
 * never by CI. Each operating point is written as an ASCII raw file that tools/nodesets.py
 * turns into .nodeset lines. The Vdd2 supply is first the corner's, then 2.2 V, where the
 * vdd2 bench starts its sweep, unless the corner's is 2.2 V already.

@@ -1,4 +1,4 @@
-clibias stray: class-A sink margin over the stray current that the replica's error drives into Vz
+clibias stray: M0's current once the class-A sink has taken the stray current into Vz
 .include $ROOT/ip/clibias_core.spice
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
@@ -18,10 +18,12 @@ Xcore vdd1 vdd2 vddl 0 cath vz vz en_ref_l filt_l en_reg_l
 + b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_core
 
 * thermal voltage and knee at the bench temperature, for the laser's forward voltage
-* The DAC current is the laser's less the stray current, which is the sink's less M0's.
 Bvt vtn 0 V = 8.617e-5 * (temper + 273.15)
 Bvk vkn 0 V = vknee - 2m * (temper - 27)
 
+* The margin is M0's own current. The kit's ids is positive for a conducting PMOS too, from
+* source to drain, so M0's ids is the current it drives into vz. The stray current through Rt
+* is the sink's less M0's, and the DAC current is the laser's less the stray current.
 .control
 alterparam ns_temp = $temp
 set worst = 1000
@@ -38,20 +40,18 @@ foreach knee 1.0 1.3
     op
     let isink = @n.xcore.xdrv.xns.nsg13_hv_nmos[ids]
     let im0 = @n.xcore.xdrv.xm0.nsg13_hv_pmos[ids]
-    let idac = i(Vil) - isink + im0
-    let rt = @n.xcore.xdrv.xrt.nr1[r_dc]
+    let stray = isink - im0
+    let idac = i(Vil) - stray
     let vt = v(vtn)
     let vf = v(vkn) + 0.2 * vt * ln(idac / 6m) + 20 * idac
     let err = v(vdd2) - v(xcore.vrep) - vf
-    let stray = err / (rt + 20 + 0.2 * vt / idac)
-    let margin = 1000 * (isink - stray)
     let errmv = 1000 * err
+    let strayma = 1000 * stray
     let sinkma = 1000 * isink
     let m0ma = 1000 * im0
-    let strayma = 1000 * stray
-    echo "vknee $knee code $c: replica error $&errmv mV, stray $&strayma mA, sink $&sinkma mA, M0 $&m0ma mA, margin $&margin mA"
-    if margin < $worst
-      set worst = $&margin
+    echo "vknee $knee code $c: replica error $&errmv mV, stray $&strayma mA, sink $&sinkma mA, M0 $&m0ma mA"
+    if m0ma < $worst
+      set worst = $&m0ma
     end
   end
 end

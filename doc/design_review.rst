@@ -96,16 +96,17 @@ corners (R10 to R14). The last column names the bench, row or run that covers ea
        to 0.85 + 0.2 mA would leave M0 at 0 mA again.
      - breaks pm_reg_cross
      - the replica error is measured directly and the sink is sized from it
-     - stray bench (sink current less the stray current from V(vdd2) - V(vrep) against the
-       laser's forward voltage at the DAC current), rows sink_margin, sink_margin_cross and
-       sink_margin_mismatch; loop bench at codes 4, 14 and 24, rows pm_reg and pm_reg_cross
+     - stray bench (M0's own current at the sink's balance, with the replica error printed as
+       V(vdd2) - V(vrep) against the laser's forward voltage at the DAC current), rows
+       sink_margin, sink_margin_cross and sink_margin_mismatch; loop bench at codes 4, 14 and 24,
+       rows pm_reg and pm_reg_cross
    * - R11
      - The stray budget converted millivolts through 50 ohm, but the stray closes through Rt and
        the laser's 20 ohm (70.5 ohm). A sink sized from 50 ohm puts i_q at 2.2 to 2.5 mA.
      - threatens i_q
      - budget kept in millivolts at 14 uA/mV, Iq row carries the real sink
-     - stray bench divides the error by Rt at the corner plus 20 ohm plus the laser's dynamic
-       resistance; iq bench at tt (row i_q)
+     - stray bench, which takes the stray current as the sink's current less M0's; iq bench at
+       tt (row i_q)
    * - R12
      - A Vbe multiplier's tempco is proportional to its set voltage, so it cannot follow -2 mV/K
        from 1.000 to 1.315 V (16 mV at 85 C), and forcing it at 1.0 V puts the high knee at
@@ -189,3 +190,27 @@ named in the last column were added or changed for these findings.
        and vlr are launched from clk or changed in power-down
      - the sequencer's self-checking bench (every one of the 32 code patterns while ready, and
        the bits never above 24 at any edge), row seq_bench
+   * - R20
+     - main took its after-value 2.6 to 3 us after the Vdd2 step, inside a tail of several
+       microseconds, so main_all read 0.83% where the settled change is about 0.25%.
+     - wrong figure (pessimistic)
+     - the tail is the mirror gate relaxing through its 400 kohm filter (about 7.5 us) after the
+       step kicks it through the cascode line; main steps Vdd2 at 8 us, takes its after-value
+       5 to 9 us later, and gives no figure when either window drifts by more than 0.3%
+     - main bench at every corner and code, rows main_typ and main_all
+   * - R21
+     - sink_margin_mismatch ran at the mildest slow crossing (0.670 mA nominal, against 0.589 mA
+       at -20 C and 2.2 V) and predicted the stray current from vrep, missing the amplifier's
+       offset.
+     - verification gap
+     - the stray bench's figure is M0's own current at the sink's balance; the mismatch row runs
+       at ss_cold itself, the least of every slow condition run (0.585 mA nominal)
+     - rows sink_margin, sink_margin_cross and sink_margin_mismatch
+   * - R22
+     - CI failed where python3 is the distribution's externally managed interpreter, and took
+       1157 to 2181 s on 8 cores.
+     - threatens every landing
+     - CI installs NumPy, pytest and matplotlib from the distribution into a virtual environment
+       of its own, and prints its wall time and the CPU time of its children
+     - .ci/run, from the machine's PATH and from /usr/local/bin:/usr/bin:/bin, in a fresh clone
+       with an empty HOME

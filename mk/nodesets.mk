@@ -1,5 +1,5 @@
 # Nodesets for the core benches: operating points at the three corners and at the stray
-# bench's mismatch condition, written into benches/lib/nodesets.spice. Outside CI; run it
+# bench's 85 C, Vdd2 2.7 V condition at ss, written into benches/lib/nodesets.spice. Outside CI; run it
 # again after a change in the core, or its benches fall back to gmin stepping and slow down.
 
 NODESETS_DIR := build/nodesets

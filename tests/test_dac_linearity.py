@@ -39,6 +39,32 @@ def test_gain_error_sign_and_size():
     assert gain == pytest.approx(-50.0)
 
 
+def test_heavy_bit_exact_answers():
+    # levels 4 at code 4 and 24.2 at code 24, so the line's step is 1.01
+    gain, inl, dnl = dl.linearity([1, 2, 4, 8.2, 16])
+    assert dnl[8] == pytest.approx(0.19 / 1.01)
+    assert dnl[16] == pytest.approx(-0.21 / 1.01)
+    assert inl[8] == pytest.approx(0.16 / 1.01)
+    assert gain == pytest.approx(100 * 0.2 / 24)
+
+
+def test_heavy_bit_worst_inl_below_the_line():
+    _, inl, _ = dl.linearity([1, 2, 4, 8.2, 16])
+    code, worst = max(inl.items(), key=lambda item: abs(item[1]))
+    assert code == 23
+    assert worst == pytest.approx(-0.19 / 1.01)
+    assert inl[4] == pytest.approx(0, abs=1e-12)
+    assert inl[24] == pytest.approx(0, abs=1e-12)
+
+
+def test_table_prints_exact_heavy_bit_row(tmp_path):
+    fit = write_fit(tmp_path / "heavy.json", [1, 2, 4, 8.2, 16])
+    text = dl.make_table([("heavy", fit)], "test run")
+    row = next(line for line in text.splitlines() if line.startswith("| heavy"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    assert cells == ["heavy", "0.5000", "+0.83", "-0.1881", "-0.2079"]
+
+
 def test_table_picks_worst_of_either_sign(tmp_path):
     low = write_fit(tmp_path / "low.json", [1, 2, 4, 7.7, 16])
     high = write_fit(tmp_path / "high.json", [1, 2, 4, 8.3, 16])

@@ -142,7 +142,7 @@ Other targets, all outside CI:
 | `make flow` | runs the sequencer through the stock OpenROAD flow and writes its routed netlist |
 | `make sim-cells` | wakes the whole circuit once at tt, code 24, with the routed sequencer as the kit's transistor-level cells |
 | `make plots` | remakes the plots in doc/img |
-| `make nodesets` | writes benches/lib/nodesets.spice, the starting points of the offset, stray and vdd2 benches' operating points, from nominal runs at the three corners and at the stray bench's mismatch condition (about 6 CPU-minutes in make nodesets on 665ad31); run it after a change in the core |
+| `make nodesets` | writes benches/lib/nodesets.spice, the starting points of the offset, stray, vdd2 and codestep benches' operating points, from nominal runs at the three corners and at ss, 85 C and Vdd2 2.7 V (about 6 CPU-minutes in make nodesets on 665ad31); run it after a change in the core |
 
 The results table is written by `python3 tools/results_table.py
 build/signoff/clibias/spec/values.csv --run "..." --readme README.md` after a sign-off run.

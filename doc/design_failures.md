@@ -271,6 +271,18 @@ is named.
   CPU-seconds, main's nine transients the largest share at 1,420), with every row's value the
   same as before to the digit printed but one stray sample's sink margin, 1 in the sixth digit.
 
+- **main read 0.83% where the settled change was 0.28%.** The bench took its after-value 2.6 to
+  3 us after the Vdd2 step. The 0.5 V cathode step lifts the cascode line by 43 to 86 mV, and the
+  line pulls the mirror gate, which relaxes through its 400 kohm filter with about 7.5 us
+  (ss_cold, code 24: 11.538 mA at 8 us, 11.494 mA at 20 us and 11.496 mA at 30 us, scratch runs
+  of main to 30 us). main now steps Vdd2 at 8 us, takes its values over 7 to 8 us and 13 to
+  17 us, and gives no figure when either window's halves differ by more than 0.3% of the code's
+  current. It reads 0.40% at ss_cold, code 24, and the run takes about 180 CPU-seconds instead
+  of 98.
+- **Sink margin predicted, not measured.** The stray bench divided the replica error by Rt and
+  the laser's resistance, which misses the amplifier's offset (one mismatch sample read 0.616 mA
+  where M0 carried 0.582 mA). Its figure is now M0's own current at the sink's balance.
+
 - **A model fit that stopped gave no figure.** The first model bench exited with an error when a
   fitted parameter left its physical range. A planted circuit slip that drives the DAC's units into
   triode then read as a run that gave no value, which is not a miss of the row. The fit now holds
