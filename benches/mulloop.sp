@@ -10,11 +10,9 @@ V2 vdd2 0 {vdd2}
 Ven en_s 0 {vdd}
 Venb en_bs 0 0
 Vfast fast_s 0 0
-Vfastb fast_bs 0 {vdd}
 Ren en_s en 50
 Renb en_bs en_b 50
 Rfast fast_s fast 50
-Rfastb fast_bs fast_b 50
 
 * knee code on vdd2 levels
 Vv0 v0_s 0 {vdd2 * bit(vlr, 0)}
@@ -55,7 +53,7 @@ Cw_a icopy_a 0 20f
 Cw_vrep vrep 0 150f
 
 Xrep vdd2 0 ip_rep en en_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b
-+ icopy_a icopy_b vrep fast fast_b replica
++ icopy_a icopy_b vrep fast replica
 
 * A step of the copy sunk through R_ir, about 4% of the npn's current, moves only the current
 * into the emitter node low, which the multiplier must absorb. The response is read at low,

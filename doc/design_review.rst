@@ -170,8 +170,8 @@ named in the last column were added or changed for these findings.
      - Ready rose 1.41 us after release, and at ss_cold, code 4 the current then left the 1%
        band (-1.74%).
      - breaks the meaning of ready
-     - ready 40 cycles (0.8 us) after the regulator's enable, and a charge dummy on the replica's
-       bias-filter bypass, whose release had left a 1% tail
+     - ready 40 cycles (0.8 us) after the regulator's enable, and a slow release of the
+       replica's bias-filter bypass, whose channel charge had left a 1% tail
      - wake bench's ready_err_pct, rows ready_settled and ready_settled_low_knee
    * - R18
      - ref_beta's Q1 sat at Vce 1.81 V at ss_cold (1.83 V in start-up); only the replica's npn

@@ -34,7 +34,7 @@ Xarray g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 vss da
 
 * replica
 Xrep vdd2 vss ip_rep en_ref en_ref_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b
-+ icopy_a icopy_b vrep en_reg_b en_reg replica
++ icopy_a icopy_b vrep en_reg_b replica
 
 * regulator
 Xamp vdd1 vdd2 vss vzs vrep gate ip_amp in_amp en_reg en_reg_b en_ref en_ref_b erramp

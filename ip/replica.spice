@@ -1,6 +1,6 @@
 * Laser replica: flat knee steps and a fixed Vbe multiplier hung from vdd2, plus the 20 ohm drop
 .subckt replica vdd2 vss ip_rep en en_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b
-+ icopy_a icopy_b vrep fast fast_b
++ icopy_a icopy_b vrep fast
 
 * knee steps, 5 mV each at the 60 uA bias
 * The steps carry the reference's current, whose product with an rppd resistor holds within
@@ -47,11 +47,15 @@ Xnoff ip_rep en_b vss vss sg13_hv_nmos w=1u l=0.45u
 * regulator is enabled. The pole is set by the resistor for that reason.
 Xrg nbg rg vss rppd w=1u l=1536u
 Xcb rg vss cap_cmim w=36.5u l=36.5u
-Xfast nbg fast rg vss sg13_hv_nmos w=2u l=0.45u
-* The bypass releases its channel charge onto rg when it opens, which moved the knee steps'
-* bias by about 1% and left a tail of 0.8 us in the laser current. The half-size dummy,
-* driven the other way, takes that charge back.
-Xdummy rg fast_b rg vss sg13_hv_nmos w=1u l=0.45u
+Xfast nbg fastd rg vss sg13_hv_nmos w=2u l=0.45u
+
+* bypass released over about 0.1 us
+* A fast release left half the switch's channel charge on rg, which moved the knee steps' bias by
+* about 1% and left a tail of 0.8 us in the laser current. Released slowly, the charge leaves
+* through the diode side. A dummy switch would cancel it too, but its gate sits on vdd1 while the
+* regulator runs and cost 3 dB of rejection.
+Xrfd fast fastd vss rppd w=1u l=384u
+Xcfd fastd vss cap_cmim w=26u l=26u
 
 * DAC copy returned to the lower node
 Xpd icopy_b icopy_b vdd2 vdd2 sg13_hv_pmos w=80u l=2u ng=8

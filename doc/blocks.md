@@ -45,14 +45,14 @@ From vdd2 down: six switched rppd segments carrying the 60 uA bias (the knee ste
 flat in temperature), the npn13G2 Vbe multiplier fixed at 1.000 V and about -1.9 mV/K, the multiplier's
 lower node (low), and R_ir = 4 kohm of rppd carrying copy a down to vrep.
 
-`.subckt replica vdd2 vss ip_rep en en_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b icopy_a icopy_b vrep fast fast_b`
+`.subckt replica vdd2 vss ip_rep en en_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b icopy_a icopy_b vrep fast`
 
 | port | kind | value |
 |---|---|---|
 | vrep | analog | vdd2 - Vlr, Vlr = 1.000 V + 5 mV x vlr + 20 ohm x I_dac at 27 C, falling about 2 mV/K at every vlr; drives a MOS gate only |
 | v0 .. v5, v0_b .. v5_b | vdd2 logic | knee code |
 | en, en_b | vdd1 logic | en_ref; acts on NMOS devices only |
-| fast, fast_b | vdd1 logic | bias filter bypassed while fast is high (en_reg_b); fast_b drives the bypass's charge dummy |
+| fast | vdd1 logic | bias filter bypassed while high (en_reg_b); the bypass opens over about 0.1 us |
 | icopy_a, icopy_b | sink (from dac_bias) | copy a is sunk at vrep through R_ir, copy b feeds a PMOS mirror on vdd2 that returns the copy to the multiplier's lower node |
 
 ## erramp (input pair on vdd2, second stage on vdd1)

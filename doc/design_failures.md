@@ -191,8 +191,13 @@ is named.
   regulator is enabled, and the bypass switch released its channel charge onto the filter
   capacitor as it opened. That moved the knee steps' bias by about 1% and the laser current by up
   to 1.5% at code 4, decaying with the filter's 0.8 us, so ready could rise outside the 1% band
-  (-1.74% at ss_cold in CI's wake run of 2e095d3). A half-size dummy switch driven the other way
-  takes the charge back, and the worst error from ready on is now 0.68%.
+  (-1.74% at ss_cold in CI's wake run of 2e095d3). First attempt: a half-size dummy switch driven
+  the other way. It removed the tail, but its gate sits at vdd1 while the regulator runs and
+  couples vdd1 ripple into the bias line, and rejection fell to -29.9 dB at ff_hot (full sign-off
+  run on 4d4839f, -33.0 dB before). Taken: the bypass's gate falls through 100 kohm and 1 pF, so
+  the switch opens over about 0.1 us and its charge leaves through the diode side. Rejection is
+  -33.0 dB at ff_hot again, and the worst error from ready on is 0.63% (wake bench, three corners,
+  code 4, both knees).
 - **The reference's npn at Vce 1.81 V.** Q1's collector sat at Vbe plus M6's Vgs, 1.81 V at
   ss_cold, and a slow Vdd1 ramp took it to 2.13 V, because c follows vdd1 while M6 is in triode.
   A diode of twice M6's size now hangs Q1's collector from c, so Vce is about 0.1 V above Vbe:
