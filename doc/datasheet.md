@@ -300,14 +300,17 @@ CI bench's codes 4, 14 and 24 include the worst case.
 
 ## Sequencer
 
-rtl/seq.sv is synthesised by Yosys to sg13g2_stdcell: 22 flip-flops and 67 cells, 1481 um^2 of
+rtl/seq.sv is synthesised by Yosys to sg13g2_stdcell: 34 flip-flops and 127 cells, 2522 um^2 of
 cells. Its self-checking bench (benches/seq) drives it at 50 MHz for 30,000 cycles with pd, rst_n,
 the code and the knee code changed at random times from a fixed seed, including codes outside 4 to
-24 and changes while ready, and compares every output with a reference model of the sequence on both
-sides of every clock edge and just after each asynchronous clear. After reset, any unknown or
-floating output counts as a failure. The bench runs on the RTL and on the synthesised netlist with
-the kit's cell models, and reports no failure on either (row seq_bench). With the synchroniser cut
-to one flip-flop (the planted fault seq_single_sync_flop) it reports 4248 failures in the same run.
+24 and changes while ready, and compares every output (filt and the half-code soft start included)
+with a reference model of the sequence on both sides of every clock edge and just after each
+asynchronous clear. It also drives each of the 32 code patterns while ready and checks that the
+bits take the clamped value two edges later, and that the bits never exceed 24 at any edge. After
+reset, any unknown or floating output counts as a failure. The bench runs on the RTL and on the
+synthesised netlist with the kit's cell models, and reports no failure on either (row seq_bench).
+With the synchroniser cut to one flip-flop (the planted fault seq_single_sync_flop) it reports
+{FAULTS} failures in the same run.
 
 flow/run.sh runs the stock OpenROAD flow for ihp-sg13g2 on the RTL, repaired at the slow and fast
 corners with a 5% derate on every delay, on a 102 by 102 um die. At 50 MHz the worst setup slack is
@@ -320,8 +323,9 @@ named above. The die size and the worst clocked path come from a development run
 The whole circuit with the routed sequencer as the kit's transistor-level cells (ip/clibias.spice)
 wakes at tt and code 24 in 1.269 us, against 1.270 us with the sequencer in d_cosim, and draws
 28 uA from vddl once ready (make sim-cells on commit 4503dde, development run, about 40
-CPU-minutes, schematic with the extracted array). That run is too long for CI, where the
-whole-circuit benches run the synthesised netlist through d_cosim in Icarus.
+CPU-minutes, schematic with the extracted array). That run predates the registered clamp, filt
+and the soft start, and was not repeated. It is too long for CI, where the whole-circuit benches
+run the synthesised netlist through d_cosim in Icarus.
 
 ## Verilog-A model
 
@@ -331,7 +335,10 @@ soft saturation at low cathode voltage, the replica's voltage below Vdd2 as a kn
 plus a resistance times the DAC current with a tempco, the regulator as a transconductance of
 fitted loop gain and offset pulling Vz onto the replica, Rt, and a first-order wake-up state that
 follows the three enables. It is continuous in time, and the logic inputs are read as voltages
-against vddl/2 through a smooth step.
+against vddl/2 through a smooth step. The model's second enable input still stands for the
+mirror's enable, while the core's pin in that place is now filt_l, the filter enable. With static
+enables, as in the model bench, the two agree; the model's wake-up and its code steps are not
+compared with the transistors, and it has no soft start.
 
 The model bench fits it at each corner from block runs of the transistors (the DAC against code and
 cathode voltage, the replica against knee code, current, Vdd2 and temperature, the regulator against
