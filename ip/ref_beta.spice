@@ -64,7 +64,6 @@ XSa a en vdd1 vdd1 sg13_hv_pmos w=1u l=0.5u
 XSs sa en vdd1 vdd1 sg13_hv_pmos w=1u l=0.5u
 XSq q en_b vss vss sg13_hv_nmos w=1u l=0.5u
 XSc c en_b vss vss sg13_hv_nmos w=1u l=0.5u
-XSqc qc en_b vss vss sg13_hv_nmos w=1u l=0.5u  ; qc would float between M8 and Q1
 XSn nb en_b vss vss sg13_hv_nmos w=1u l=0.5u
 
 * start-up

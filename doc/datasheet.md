@@ -39,7 +39,7 @@ The model's figures come from the Verilog-A model, fitted in the same run.
 | pd | 1.2 V input | | power-down, active high, asynchronous |
 | code[4:0] | 1.2 V input | 4 to 24 | DAC code |
 | vlr[5:0] | 1.2 V input | 0 to 63 | replica knee code |
-| ready | 1.2 V output | | high once the laser current and Vz are within 1% of final (1.82 us after release) |
+| ready | 1.2 V output | | high once the laser current and Vz are within 1% of final (1.81 us after release) |
 
 Vdd2 may lie above or below Vdd1. Every n-well on a vdd2-referenced node ties to vdd2, and the
 replica's switches are driven from level shifters on vdd2. While vddl is absent, lgood holds every
@@ -73,7 +73,7 @@ The corners used throughout are tt (2.5 V, Vdd2 2.5 V, vddl 1.2 V, 27 C), ss_col
 
 On release of pd, the two-flop synchroniser enables the reference on the third clock edge, and
 counted waits then enable the mirror 22 cycles later (0.44 us), the regulator 26 cycles after
-that, and raise ready 40 cycles later, 1.82 us after release at 50 MHz. The mirror starts with
+that, and raise ready 40 cycles later, 1.81 us after release at 50 MHz. The mirror starts with
 half the code (code 24 starts at 6 mA), and the full code follows 20 cycles after the regulator's
 enable. The regulator's sink comes on and trims Vz onto the replica while the laser carries only
 half its current, so the last step approaches the final current from below (the peak over the

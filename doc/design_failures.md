@@ -288,6 +288,14 @@ is named.
   the laser's resistance, which misses the amplifier's offset (one mismatch sample read 0.616 mA
   where M0 carried 0.582 mA). Its figure is now M0's own current at the sink's balance.
 
+- **The start bench's operating point fell back to a transient.** Since Q1's collector hangs on
+  M8, the power-down operating point of the start bench at tt and ss_cold converges only by
+  ngspice's transient fallback, and signoff notes it. Shorting M8 in a scratch copy of the deck
+  brought back source stepping. A clamp on Q1's collector in power-down did not, and it made the
+refloop bench fall back too (full sign-off run on f86650d), so it was taken out. Every node
+  of the reference is clamped or off in that state, and the start times are those of the old
+  circuit within 0.01 us (0.29 us at ss_cold), so the fallback is kept and written down here.
+
 - **A model fit that stopped gave no figure.** The first model bench exited with an error when a
   fitted parameter left its physical range. A planted circuit slip that drives the DAC's units into
   triode then read as a run that gave no value, which is not a miss of the row. The fit now holds
