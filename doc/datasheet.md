@@ -17,11 +17,9 @@ junction. Below that, 4 kohm of rppd carries a 1/200 copy of the DAC current, wh
 laser's 20 ohm series resistance. The copies are series stacks of ten segments at the units' 0.6 um
 length and sit inside the drawn mirror array.
 
-Unless another run is named, every figure on this page comes from the CI run of .ci/run in a fresh
-clone of commit f31c3c0 with an empty HOME (2026-12-21, 2181 s on 8 cores). The CI run of commit
-1fb0292 (the README's results table, 1157 s on 8 cores), whose offset, stray and vdd2 benches
-start from nodesets, gave the same value for every row at every corner and sample, to the digit
-printed, but one: a stray mismatch sample's sink margin, 0.601807 against 0.601808 mA. The analog blocks are transistors from their schematics with estimated wire
+Unless another run is named, every figure on this page comes from the full sign-off run
+`signoff run signoff/clibias.toml -j 8` on commit 6db64c0 (2026-12-21, 15.4 minutes on 8 cores,
+103 CPU-minutes). The analog blocks are transistors from their schematics with estimated wire
 loads, and the mirror array (dac_array) is simulated from the capacitance extraction of its layout.
 The model's figures come from the Verilog-A model, fitted in the same run.
 
@@ -77,9 +75,9 @@ that, and raise ready 40 cycles later, 1.81 us after release at 50 MHz. The mirr
 half the code (code 24 starts at 6 mA), and the full code follows 20 cycles after the regulator's
 enable. The regulator's sink comes on and trims Vz onto the replica while the laser carries only
 half its current, so the last step approaches the final current from below (the peak over the
-final current is 2.3% at worst in the CI run named below). Before
-the regulator is enabled, Vz floats on its decoupling at the cathode voltage. pd and rst_n clear
-every output at once, without waiting for a clock edge.
+final current is 1.25% at worst, at ff_hot, code 4 and the 1.0 V knee). Before the regulator is
+enabled, Vz floats on its decoupling at the cathode voltage. pd and rst_n clear every output at
+once, without waiting for a clock edge.
 
 code[4:0] is registered as it comes, then clamped to 4..24 and registered again into the DAC
 bits, so a code below 4 sets code 4 and a code above 24 sets code 24, and a sample torn between
@@ -99,57 +97,77 @@ that should change the code in power-down.
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | laser current change over Vdd2 2.2 to 2.7 V, core, worst code (%) | 0.23 | 0.28 | 0.23 | 3 |
-| same, whole circuit woken by the sequencer, worst code (%) | 0.58 | 0.83 | 0.44 | 3 |
+| same, whole circuit woken by the sequencer, worst code (%) | 0.30 | 0.41 | 0.26 | 3 |
 | Vdd1 rejection to laser current, worst DC to 10 MHz (dB re 1/V) | -33.9 | -34.0 | -33.0 | -30 |
 | Vdd1 rejection at 100 MHz (dB re 1/V) | -32.5 | -33.9 | -30.9 | -20 (stretch) |
-| Vz - vrep, mean and 3 sigma over 30 mismatch samples (mV) | -4.7 to 5.7 | -4.3 to 5.1 | -5.2 to 6.2 | within 25 |
+| Vz - vrep, mean and 3 sigma over 30 mismatch samples (mV) | -6.8 to 6.9 | -6.3 to 6.4 | -7.3 to 7.4 | within 25 |
 | regulator phase margin, worst of codes 4, 14, 24 and both knees (deg) | 67.5 | 69.7 | 64.7 | 45 |
-| wake-up to 1% of final, code 4 / 24 (us) | 1.35 / 1.27 | 1.63 / 1.34 | 1.44 / 1.21 | 2 |
-| replica npn Vce, largest through wake-up (V) | 1.00 | 1.10 | 0.87 | 1.6 |
+| wake-up to 1% of final, code 4 / 24 (us) | 1.51 / 1.63 | 1.60 / 1.69 | 1.55 / 1.61 | 2 |
+| laser current peak over final during wake-up, codes 4 and 24, both knees (%) | 0.68 | 0.39 | 1.25 | 5 |
+| laser current or Vz error from the rise of ready on, codes 4 and 24, both knees (%) | 0.51 | 0.63 | 0.53 | 1 |
+| replica npn Vce, largest through wake-up (V) | 1.00 | 1.10 | 0.88 | 1.6 |
+| every npn Vce (replica and reference), largest through wake-up, both knees (V) | 1.00 | 1.11 | 0.89 | 1.6 |
+| settling to 1% after a code change while ready, both knees (us) | 0.24 | 0.27 | 0.25 | 1 |
+| laser current outside the two codes' currents during a code change, both knees (%) | 85 | 82 | 86 | 5 (open) |
 | DAC current at 0.66 V over 1.7 V (%) | 99.44 | 99.46 | 99.39 | at least 99 |
 | reference start to 5% (us) | 0.25 | 0.29 | 0.22 | 1 |
-| class-A sink margin over the stray current into Vz (mA) | 1.01 | 0.59 | 1.32 | at least 0.2 |
-| CTAT loop overshoot for a small step (%) | 0.29 | 0.16 | 0.33 | 23 |
+| M0 current at the class-A sink's balance, codes 4, 14, 24, both knees (mA) | 1.01 | 0.59 | 1.32 | at least 0.2 |
+| CTAT loop overshoot for a small step (%) | 1.13 | 0.57 | 1.31 | 23 |
 | replica multiplier overshoot for a small step (%) | 0.009 | 0.002 | 0.000 | 23 |
 | power-down current of Vdd1 and Vdd2, laser attached (uA) | | | 0.28 | 5 |
-| quiescent current at code 24, laser excluded (mA) | 1.70 | | | 2 |
+| quiescent current at code 24, laser excluded (mA) | 1.68 | | | 2 |
 | Verilog-A model against the transistors over Vdd2 (% of 12 mA) | 0.034 | 0.031 | 0.041 | 0.5 |
 
 The quiescent figure is the larger of the two knees and leaves out the vddl current, because the
 sequencer runs in d_cosim in that bench. With the routed sequencer as the kit's transistor-level
 cells, vddl draws 28 uA at tt and code 24 once ready, with the 50 MHz clock running (make sim-cells,
-below). The two overshoot
-rows stand for the phase margin of loops that have no node for a loop probe; a second-order loop
-with 45 degrees of margin overshoots by about 23%.
+below). The two overshoot rows stand for the phase margin of loops that have no node for a loop
+probe; a second-order loop with 45 degrees of margin overshoots by about 23%. The code step's
+excursion is the open row (see Programming).
 
 Under mismatch (30 samples each, same run) the laser current change over Vdd2 stays between 0.21
-and 0.26% at tt, and the sink margin at ss, 85 C, Vdd1 2.375 V and Vdd2 2.7 V stays between 0.48
-and 0.73 mA.
+and 0.26% at tt, and M0's current at the sink's balance at ss_cold stays between 0.36 and
+0.67 mA.
 
-## Stray current and the class-A sink
+## Laser current and the stray current
+
+The laser current is not trimmed. It follows the reference current and the mirror's ratios, and it
+carries the stray current of the replica's error. The table gives it at codes 4, 14 and 24 at each
+corner and knee, as the least and greatest over Vdd2 from 2.2 to 2.7 V (vdd2 bench). At ss_cold a
+code above 24 therefore sets 11.46 to 11.52 mA, and at ff_hot 12.78 to 12.81 mA.
+
+| corner | knee (V) | code 4 (mA) | code 14 (mA) | code 24 (mA) |
+|---|---|---|---|---|
+| tt | 1.0 | 2.088 to 2.091 | 7.045 to 7.051 | 12.045 to 12.060 |
+| tt | 1.3 | 2.066 to 2.068 | 7.008 to 7.021 | 11.995 to 12.023 |
+| ss_cold | 1.0 | 2.063 to 2.064 | 6.767 to 6.774 | 11.505 to 11.521 |
+| ss_cold | 1.3 | 2.051 to 2.054 | 6.743 to 6.757 | 11.463 to 11.496 |
+| ff_hot | 1.0 | 2.098 to 2.102 | 7.411 to 7.416 | 12.782 to 12.797 |
+| ff_hot | 1.3 | 2.120 to 2.123 | 7.418 to 7.432 | 12.778 to 12.805 |
 
 Any difference between the replica's voltage and the laser's forward voltage drives a stray current
 through Rt and the laser's own 20 ohm, about 14 uA for each millivolt. A replica above the laser
 pushes current from the cathode into Vz, which the class-A sink must take while M0 keeps at least
 0.2 mA, or the loop opens. A replica below the laser is covered by M0, which can source up to 3 mA.
-The stray bench measures the replica error directly, as V(vdd2) - V(vrep) against the laser's
-forward voltage at the DAC current, and prints the sink's current less the stray current.
+The stray bench prints the replica error, as V(vdd2) - V(vrep) against the laser's forward voltage
+at the DAC current, and the stray current into Vz, as the sink's current less M0's. Its figure is
+M0's own current at that balance, the least over both knees and codes 4, 14 and 24.
 
-| condition | replica error, knee 1.0 V, code 4 / 24 (mV) | sink (mA) | margin (mA) |
-|---|---|---|---|
-| tt | +4.1 / -8.9 | 1.05 to 1.07 | 1.01 |
-| ss_cold | +15.3 / +25.1 | 0.91 to 0.95 | 0.59 |
-| ss, 85 C, Vdd1 2.375 V, Vdd2 2.7 V | +18.5 / +21.2 | 0.94 to 0.96 | 0.67 |
-| ff_hot | -11.1 / -49.4 | 1.17 to 1.20 | 1.33 |
+| condition | replica error, knee 1.0 V, code 4 / 24 (mV) | stray current into Vz, code 4 / 24 (mA) | sink (mA) | M0, least (mA) |
+|---|---|---|---|---|
+| tt | +4.1 / -8.9 | +0.06 / -0.13 | 1.03 to 1.07 | 1.01 |
+| ss_cold | +15.4 / +25.2 | +0.20 / +0.34 | 0.91 to 0.95 | 0.59 |
+| ff_hot | -11.1 / -49.4 | -0.16 / -0.74 | 1.18 to 1.21 | 1.32 |
 
 The error has three parts. The npn's Vbe spread moves the multiplier by about 10 mV at the HBT's
 worst case. R_ir is an absolute rppd value and has no trim, so at worst-case resistors it adds
 about 10% of the 20 ohm drop (24 mV at 12 mA), and at best case it takes it away, which is most of
 the -49 mV at ff_hot. The copies run 0 to 3.4% under 1/200 of the units, which keeps the error on
-the side that M0 covers. With the knee steps flat and the multiplier at about -1.9 mV/K, temperature adds
-little (compare ss_cold with the 85 C row above). The stray current is an error in the laser's
-absolute current, not in its change over Vdd2: at ff_hot and code 24 the laser receives 0.74 mA
-less than the DAC sinks. The laser current is not trimmed.
+the side that M0 covers. With the knee steps flat and the multiplier at about -1.9 mV/K, temperature
+adds little. The stray current is an error in the laser's absolute current, not in its change over
+Vdd2: at ff_hot and code 24 Rt carries 0.74 mA from Vz into the cathode, and the laser receives
+that much less than the DAC sinks. At ss, 85 C, Vdd1 2.375 V and Vdd2 2.7 V, M0 still carries
+0.67 mA (development runs of the stray bench on the tree of 81b249b with the new figure).
 
 ## Crossings of the corners
 
@@ -310,15 +328,16 @@ bits take the clamped value two edges later, and that the bits never exceed 24 a
 reset, any unknown or floating output counts as a failure. The bench runs on the RTL and on the
 synthesised netlist with the kit's cell models, and reports no failure on either (row seq_bench).
 With the synchroniser cut to one flip-flop (the planted fault seq_single_sync_flop) it reports
-{FAULTS} failures in the same run.
+6702 failures in the same run.
 
 flow/run.sh runs the stock OpenROAD flow for ihp-sg13g2 on the RTL, repaired at the slow and fast
-corners with a 5% derate on every delay, on a 102 by 102 um die. At 50 MHz the worst setup slack is
-8.85 ns, on the 10 ns bound that the constraints put on the asynchronous clears (the worst clocked
-path has 14.0 ns of slack), and the worst hold slack is 0.148 ns at the fast corner. Detailed
-routing and the antenna check find no violation. The routed design is written for ngspice by
-OpenROAD's write_cdl with the kit's cell netlists. The slacks and violations are from the CI run
-named above. The die size and the worst clocked path come from a development run of the same script.
+corners with a 5% derate on every delay. At 50 MHz the worst setup slack is 8.23 ns, on the
+10 ns bound that the constraints put on the asynchronous clears, and the worst hold slack is
+0.155 ns at the fast corner. Detailed routing and the antenna check find no violation. The routed
+design is written for ngspice by OpenROAD's write_cdl with the kit's cell netlists. The slacks and
+violations are from the sign-off run named above. The die was 102 by 102 um, and the worst clocked
+path had 14.0 ns of slack, in a development run of the same script before the registered clamp,
+filt and the soft start were added; neither was read again since.
 
 The whole circuit with the routed sequencer as the kit's transistor-level cells (ip/clibias.spice)
 wakes at tt and code 24 in 1.269 us, against 1.270 us with the sequencer in d_cosim, and draws
@@ -362,9 +381,10 @@ of it, so a circuit that has left the model's equations shows as a miss.
 The fits are from `make dac-linearity` on commit db2cde3 (development run of the model bench at the
 three corners, schematic with the extracted array). The model's wake-up time constant is not fitted:
 its 0.3 us puts the current within 1% about 1.4 us after the enables rise. The model draws no supply
-current. The last row, and the fault below, are from the CI run named above. With the planted fault
-dac_cascode_bias_short (the cascode bias resistor in dac_bias drawn a tenth long, which puts the
-units in triode) the model misses the transistors by 3.27, 4.06 and 1.52% at tt, ss_cold and ff_hot.
+current. The last row, and the fault below, are from the sign-off run named above. With the planted
+fault dac_cascode_bias_short (the cascode bias resistor in dac_bias drawn a tenth long, which puts
+the units in triode) the model misses the transistors by 1.5 to 4.1% over the three corners
+(4.06% at ss_cold).
 
 The DAC's linearity over every code comes from the fitted bit weights. Without mismatch the groups
 of the array are exact multiples of the unit, so the model shows no INL or DNL, and what the table
@@ -458,3 +478,9 @@ Without it every operating point takes about 2,000 iterations of gmin stepping, 
 kit's npn13G2 model (VBIC with self-heating; development decks at ss_cold, in the design-failure
 notes), and CI took 2181 s. After a change in the core, make nodesets writes the table again; a
 stale entry only makes its runs start cold.
+
+The start bench's power-down operating point at tt and ss_cold converges only through ngspice's
+transient fallback since Q1's collector hangs on the diode M8, and signoff notes it. The reference
+is fully off in that state, and its start times are those of the earlier circuit within 0.01 us.
+A code change in the codestep bench is driven as the sequencer drives it: the bits and filt from
+50 ohm sources with 100 ps edges, filt low for 0.3 us from each change.

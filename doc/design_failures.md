@@ -185,8 +185,9 @@ is named.
   stage's share of the pre-set current drove the gate up by 0.2 V, and ss_cold peaked 11%.
   Taken: the sequencer enables the mirror with half the code and steps to the full code 0.4 us
   after the regulator's enable, so the sink's turn-on and the regulator's trim of the stray
-  current happen at half current, and the last step approaches from below. The peak is 2.3% at
-  worst and t_wake 1.68 us (wake bench, three corners, both knees, codes 4 and 24).
+  current happen at half current, and the last step approaches from below. The peak is 1.25% at
+  worst and t_wake 1.69 us (wake bench, three corners, both knees, codes 4 and 24, full sign-off
+  run on 6db64c0).
 - **Tail of 1% after the regulator's enable.** The replica's bias filter is bypassed until the
   regulator is enabled, and the bypass switch released its channel charge onto the filter
   capacitor as it opened. That moved the knee steps' bias by about 1% and the laser current by up
