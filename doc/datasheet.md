@@ -219,7 +219,9 @@ knee.
 
 The code step and the wake-up were run at the same crossings after the in-use changes, with the
 1.3 V knee, and wake-up at code 4 (`make crossings` for the codestep and wake benches only, on
-commit 89c775d, development runs, schematic with the extracted array). Settling after a code
+commit 89c775d, development runs, schematic with the extracted array). That commit's replica
+still had a dummy switch on its bias-filter bypass, which the RC release has since replaced (see
+the design-failure notes), and the wake-up crossings were not run again. Settling after a code
 change and every wake-up figure hold at every crossing. The code step's excursion misses
 everywhere, as at the locked corners (see Programming).
 
