@@ -3,13 +3,14 @@
 clibias is the laser-bias hard macro of a VCSEL transmitter on IHP SG13G2. A binary-weighted NMOS
 mirror DAC sinks 2 to 12 mA (0.5 mA steps) from the laser cathode, and a series regulator holds the
 back-termination node Vz at Vdd2 minus the voltage of a Vbe-multiplier replica. The replica is set
-to the laser's knee and adds the laser's 20 ohm drop from a 1/200 copy of the DAC current, so Vz sits
-near the cathode voltage at every code, the 50 ohm termination carries only the stray current that
-the replica's error drives (up to 0.74 mA at ff_hot, code 24), and the laser current stays put
-whatever its anode supply Vdd2 does. This is the pseudo-balanced
-regulator of "SiGe Driver Circuit for Short-Reach Applications and Beyond" (Section III-B) with a
-current-tracking replica. The replica's knee code is a string of temperature-flat steps in series
-with a fixed multiplier that falls about 2 mV/K like the laser, so it tracks the laser at every knee.
+to the laser's knee and adds the laser's 20 ohm drop from a 1/200 copy of the DAC current, so Vz
+sits near the cathode voltage at every code, the 50 ohm termination carries only the stray current
+that the replica's error drives (up to 0.74 mA at ff_hot, code 24, in the stray bench of the
+sign-off run named below), and the laser current stays put whatever its anode supply Vdd2 does. This
+is the pseudo-balanced regulator of "SiGe Driver Circuit for Short-Reach Applications and Beyond"
+(Section III-B) with a current-tracking replica. The replica's knee code is a string of
+temperature-flat steps in series with a fixed multiplier that falls about 2 mV/K like the laser, so
+it tracks the laser at every knee.
 
 ```
   vdd2 ──┬───────────────────────────────────┬──────── laser anode
@@ -33,9 +34,9 @@ with a fixed multiplier that falls about 2 mV/K like the laser, so it tracks the
 Every locked row of the specification and the project's own rows, from the sign-off run named below
 (`signoff run signoff/clibias.toml`), which ends SIGNOFF OPEN: every locked row is met and every
 planted fault caught, and one project row, codestep_excursion, is missed and stands in
-signoff/pending. A code change while ready settles to 1% within 0.3 us, but a change that switches
-groups off and on together takes the laser current far outside the two codes' currents for 0.1 to
-0.2 us (the datasheet's Programming section, and the design-failure notes for the three attempts).
+signoff/pending. A code change while ready settles to 1% within 0.27 us, but a change that switches
+groups off and on together takes the laser current far outside the two codes' currents for up to
+0.17 us (the datasheet's Programming section, and the design-failure notes for the three attempts).
 The mirror array (dac_array) is drawn, and every bench simulates it from its capacitance
 extraction, so every row on the whole circuit (ilaser_vdd2 among them) is judged with the extracted
 array. The other blocks are schematics with estimated wire loads. model_fit compares the fitted
@@ -112,13 +113,14 @@ Run: full sign-off run `signoff run signoff/clibias.toml -j 8` on commit 6db64c0
 | vlr[5:0] | 1.2 V input | 0 to 63 | replica knee, 1.000 V + 5 mV a step at 27 C |
 | ready | 1.2 V output | | high once the laser current and Vz are within 1% of final (1.81 us after release) |
 
-Program vlr once to the laser's knee at 27 C (the voltage at 6 mA less 20 ohm times 6 mA), set
-code, and release pd with the clock running. The sequencer enables the reference, the mirror with
-its bits (half the code at first) and then the regulator, steps to the full code 0.4 us later,
-and raises ready 1.81 us after release. A code outside 4 to 24 drives the nearer end. A new code
-while ready reaches the DAC on the second clock edge and settles to 1% within 0.3 us, but a change
-that switches groups off and on together (15 to 16, 4 to 24) dips the laser current for 0.1 to
-0.2 us (see the datasheet). code and vlr must be launched from clk, or changed in power-down.
+Program vlr once to the laser's knee at 27 C (the voltage at 6 mA less 20 ohm times 6 mA), set code,
+and release pd with the clock running. The sequencer enables the reference, the mirror with its bits
+(half the code at first) and then the regulator, steps to the full code 0.4 us later, and raises
+ready 1.81 us after release (wake bench, sign-off run named above). A code outside 4 to 24 drives
+the nearer end. A new code while ready reaches the DAC on the second clock edge and settles to 1%
+within 0.27 us, but a change that switches groups off and on together (15 to 16, 4 to 24) dips the
+laser current for up to 0.17 us (codestep bench; the datasheet's Programming section names the
+runs). code and vlr must be launched from clk, or changed in power-down.
 
 ## Tools
 

@@ -88,9 +88,12 @@ in power-down. Every output of the sequencer comes straight from a flip-flop.
 
 A code change while ready is not glitch-free. The groups switch at their cascode gates, and a
 change that switches groups off and on together (15 to 16, 4 to 24) takes the laser current
-outside the two codes' currents for about 0.1 to 0.2 us, down to about 0.4 mA at worst (codestep
-bench, row codestep_excursion, which stays open on the pending list). A system that must not see
-that should change the code in power-down.
+outside the two codes' currents, widened by 5% of the larger, for up to 0.17 us after the bits'
+edge (16 to 15 at ss_cold; 20 ns at most for 4 to 24), and down to 0.36 mA at worst (4 to 24 at
+tt). The depth is the row codestep_excursion, which stays open on the pending list. The durations
+come from a development run of the codestep bench with its waveform written out, at the three
+corners and both knees on commit 8e28f28, schematic with the extracted array. A system that must
+not see the dip should change the code in power-down.
 
 ## Characteristics
 

@@ -297,6 +297,12 @@ refloop bench fall back too (full sign-off run on f86650d), so it was taken out.
   of the reference is clamped or off in that state, and the start times are those of the old
   circuit within 0.01 us (0.29 us at ss_cold), so the fallback is kept and written down here.
 
+- **The code-step fault was caught only as a voided run.** With the filters never bypassed, the
+  codestep bench's settling measure found no crossing and signoff voided each run, which counts as
+  a miss of the row but gives no figure. The bench already printed 1000 us for a step that never
+  settles, so the codestep and wake benches now list such measures in may_fail, and the planted
+  fault dac_filter_on_en_reg reads 1000 us (a scratch copy with the patch, tt, knee 1.3 V).
+
 - **A model fit that stopped gave no figure.** The first model bench exited with an error when a
   fitted parameter left its physical range. A planted circuit slip that drives the DAC's units into
   triode then read as a run that gave no value, which is not a miss of the row. The fit now holds
