@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 SIM_AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: all sim test pytest signoff plots sweep-rejection sim-cells clean
+.PHONY: all sim test pytest signoff plots sweep-rejection sim-cells servo-lasers clean
 
 all: seq pex
 
@@ -43,6 +43,11 @@ signoff: seq pex
 	exit $$status
 
 test: seq pytest signoff
+
+# servo_balance with all four spread lasers at both knees, outside CI; the datasheet records it
+servo-lasers: seq pex
+	signoff sim $(CONFIG) servo_balance --corner tt,ss_cold,ff_hot --samples 0 --at lasers=1 \
+	  --out build/servo-lasers
 
 # the plots in doc/img: Vdd2 at the three corners, the rest at the typical corner
 WAKE_RUNS := build/signoff/clibias.sim.wake/spec/wake

@@ -22,7 +22,9 @@ VL vddl 0 {vddl}
 Vil vdd2 an 0
 Xlaser an cath laser vknee = {vknee}
 Xcore vdd1 vdd2 vddl 0 cath vz vz en_l filt_l en_l
-+ b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_core
++ b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l
++ 0 0 0 decision_l 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clibias_core
 
 * enables and knee code, static
 Ven en_s 0 {vddl}

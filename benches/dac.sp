@@ -45,7 +45,7 @@ Rb3b b3bs b3_b 50
 Rb4b b4bs b4_b 50
 
 * the blocks
-Xref vdd1 0 en_ref en_ref_b ip_dac ip_rep ip_amp ip_sink in_amp ref_beta
+Xref vdd1 0 en_ref en_ref_b ip_dac ip_rep ip_amp ip_sink in_amp ip_cmp ref_beta
 Xbias vdd1 0 cath ip_dac en_ref en_ref_b filt filt_b b0 b1 b2 b3 b4 b0_b b1_b b2_b b3_b b4_b
 + g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 icopy_a icopy_b dac_bias
 Xarray g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 0 dac_array

@@ -4,6 +4,7 @@ clibias iq: quiescent current at full code, laser current excluded, clock runnin
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/top_drive.spice
 .param code = 24 vlr = 0 tpd = 200n
+.param clk_cycles = 1e9
 * The copies' stacks leave about a hundred inner nodes floating in power-down, where this bench
 * starts, and the operating point fails without a 1 Tohm shunt on every node (a few nA in all).
 .options reltol = 1e-4 method = gear rshunt = 1e12
@@ -27,7 +28,9 @@ VLa vddla 0 {vddl}
 Vila vdd2a ana 0
 Xlasera ana catha laser vknee = 1.0
 Xcorea vdd1a vdd2a vddla 0 catha vza vza en_ref filt en_reg bits0 bits1 bits2 bits3 bits4
-+ q0 q1 q2 q3 q4 q5 clibias_core
++ q0 q1 q2 q3 q4 q5
++ 0 0 0 decision_a 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clibias_core
 
 V1b vdd1b 0 {vdd}
 V2b vdd2b 0 {vdd2}
@@ -35,7 +38,9 @@ VLb vddlb 0 {vddl}
 Vilb vdd2b anb 0
 Xlaserb anb cathb laser vknee = 1.3
 Xcoreb vdd1b vdd2b vddlb 0 cathb vzb vzb en_ref filt en_reg bits0 bits1 bits2 bits3 bits4
-+ q0 q1 k2 k3 k4 k5 clibias_core
++ q0 q1 k2 k3 k4 k5
++ 0 0 0 decision_b 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 clibias_core
 
 * I(vdd1) + I(vdd2) + I(vddl) - I(laser), averaged over 0.5 us once awake
 .control

@@ -53,7 +53,12 @@ Cw_a icopy_a 0 20f
 Cw_vrep vrep 0 150f
 
 Xrep vdd2 0 ip_rep en en_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b
-+ icopy_a icopy_b vrep fast replica
++ icopy_a icopy_b vrep fast
++ lgood 0 0 0 0 0 0 0 0 0 trimoff 0 0 0 0 0 0 0 0 trimoff replica
+
+* servo trims at zero, vddl good
+Vlg lgood 0 {vdd}
+Vtoff trimoff 0 {vdd2}
 
 * A step of the copy sunk through R_ir, about 4% of the npn's current, moves only the current
 * into the emitter node low, which the multiplier must absorb. The response is read at low,

@@ -4,6 +4,7 @@ clibias pd: supply current in power-down with the laser attached
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/top_drive.spice
 .param code = 24 vlr = 60 vknee = 1.0 tpd = 1
+.param clk_cycles = 1e9
 * The copies' stacks leave about a hundred inner nodes floating in power-down, where this bench
 * starts, and the operating point fails without a 1 Tohm shunt on every node (a few nA in all).
 .options reltol = 1e-4 method = gear rshunt = 1e12

@@ -18,7 +18,7 @@ XLr ip_rep ip_rep 0 0 sg13_hv_nmos w=10u l=1u
 XLa ip_amp ip_amp 0 0 sg13_hv_nmos w=10u l=1u
 XLs ip_sink ip_sink 0 0 sg13_hv_nmos w=10u l=1u
 XLn in_amp in_amp vdd2 vdd2 sg13_hv_pmos w=10u l=1u
-Xref vdd1 0 en en_b ip_dac ip_rep ip_amp ip_sink in_amp ref_beta
+Xref vdd1 0 en en_b ip_dac ip_rep ip_amp ip_sink in_amp ip_cmp ref_beta
 
 * Step into the loop's compensated node, up at 3 us and back at 4 us. ngspice joins a
 * top-level node named xref.c to node c inside Xref, so the bench relies on that inner name.

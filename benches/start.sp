@@ -16,7 +16,7 @@ XLa ip_amp ip_amp 0 0 sg13_hv_nmos w=10u l=1u
 XLs ip_sink ip_sink 0 0 sg13_hv_nmos w=10u l=1u
 V2 vdd2 0 {vdd2}
 XLn in_amp in_amp vdd2 vdd2 sg13_hv_pmos w=10u l=1u
-Xref vdd1 0 en en_b ip_dac ip_rep ip_amp ip_sink in_amp ref_beta
+Xref vdd1 0 en en_b ip_dac ip_rep ip_amp ip_sink in_amp ip_cmp ref_beta
 
 * ---- (b) slow vdd1 ramp with en high
 V1r vdd1r 0 pwl(0 0 {tramp} {vdd})
@@ -28,7 +28,7 @@ XLrr ip_repr ip_repr 0 0 sg13_hv_nmos w=10u l=1u
 XLar ip_ampr ip_ampr 0 0 sg13_hv_nmos w=10u l=1u
 XLsr ip_sinkr ip_sinkr 0 0 sg13_hv_nmos w=10u l=1u
 XLnr in_ampr in_ampr vdd2 vdd2 sg13_hv_pmos w=10u l=1u
-Xrefr vdd1r 0 enr enbr ip_dacr ip_repr ip_ampr ip_sinkr in_ampr ref_beta
+Xrefr vdd1r 0 enr enbr ip_dacr ip_repr ip_ampr ip_sinkr in_ampr ip_cmpr ref_beta
 
 .control
 tran 1n 104u 0 2n

@@ -4,6 +4,7 @@ clibias wake_cells: whole circuit woken from power-down, sequencer as the kit's 
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/top_drive.spice
 .param code = 24 vlr = 60 vknee = 1.3 tpd = 200n
+.param clk_cycles = 1e9
 .options reltol = 1e-4 method = gear rshunt = 1e12
 .csparam tpd_s = {tpd}
 

@@ -6,7 +6,12 @@ plan. Each finding below was a concrete failing case, worked by hand from the ki
 plan was changed for each. A second reading of the plan added cases S1 and S2. After the first
 circuit, the stray-current budget, the allowed conditions and the drawn array were planned again
 and reviewed with the netlists, from schematic runs of the first circuit at seven crossings of the
-corners (R10 to R14). The last column names the bench, row or run that covers each finding.
+corners (R10 to R14). The landed design was then read by four reviewers who ran short decks on
+CI's own run headers (R15 to R26), and the plan for use in the field and for the stray-null servo
+was read against the built netlists (R27 to R31). Findings R23, R25, R26, R28 and R31 concern
+parts not built yet (the model at the macro's pins, the array's repairs, the routed sequencer's
+bench and the servo's logic), and their rows come with those parts. The last column names the
+bench, row or run that covers each finding.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +219,48 @@ named in the last column were added or changed for these findings.
        of its own, and prints its wall time and the CPU time of its children
      - .ci/run, from the machine's PATH and from /usr/local/bin:/usr/bin:/bin, in a fresh clone
        with an empty HOME
+   * - R24
+     - The open-loop replica nulls Rt's current only for the bench laser. A real laser's spread in
+       series resistance (about 20%) and in the tempco of its forward voltage (about 0.5 mV/K)
+       moves the laser current by several percent at 12 mA and more at 2 mA, and at a slow, hot
+       crossing the stray current can exceed the class-A sink.
+     - the product's main figure in use
+     - a stray-null servo mode: a comparator on V(vz) - V(cath) and two signed trims of the
+       replica, a knee trim and a slope trim, that the sequencer steps until Rt carries no DC
+       current (the analog parts are built; the logic is on the pending list)
+     - servo_balance bench at the three corners: lasers 40 mV either way in knee, 20% in series
+       resistance and 0.5 mV/K in tempco, pulled into the lasers served, both trims stepped by
+       operating points to the balance at codes 4 and 24 and judged at 4, 14 and 24, rows
+       servo_balance_stray and servo_balance_m0; all four lasers at both knees by make
+       servo-lasers outside CI
+   * - R27
+     - Swapping the comparator's inputs alone turns a 5 mV raw offset into a 5 mV dead band, in
+       which every swap pair gives one decision each way and the count never moves.
+     - breaks the servo's 1%
+     - servo_cmp has its own signed offset trim (6 bits, about 0.05 mV a step, about 3 mV at
+       full scale), for the logic to step on equal decisions of a swap pair
+     - servo_cmp bench, 30 mismatch samples at each corner: rows servo_cmp_residual and
+       servo_cmp_deadband (within 0.3 mV at three sigma), servo_cmp_step, servo_cmp_range and
+       servo_cmp_raw (the trim covers four sigma of the raw offset), servo_cmp_cm at both ends of
+       the common mode
+   * - R29
+     - A trim step appears across Rt at 0.69 of its size, so the comparator's and the filters'
+       millivolts cost 20 uA/mV. The first plan's range left 29 mV at ff_hot and code 24, and
+       lasers 100 mV off in either direction put Vz at 1.88 V or the cathode at 0.46 V.
+     - threatens the 1% and the benches' validity
+     - knee step at most 0.6 mV, knee trim at least 80 mV and slope trim at least 35% either
+       way, and the lasers served stated by their cathode (0.57 V or above) and Vz (1.8 V or
+       below)
+     - trims bench, rows knee_trim_range and slope_trim_range at the three corners; servo_balance
+       with each laser pulled to the edge of the lasers served where it would leave them
+   * - R30
+     - A signed trim made of switched string segments is not monotonic (-0.28 to 1.9 mV at the
+       mid-scale carry from switch resistance), and a drop-only trim needs a standing half-range
+       drop that costs 11 mV of tempco at 85 C with the servo off.
+     - threatens the trim's step and the locked stray budget
+     - both trims are signed currents switched at vss, steered by their sign onto Rk or R_ir, with
+       no switch in the string; at zero magnitude no trim current flows
+     - trims bench at the three corners, every carry of both signs: rows knee_trim_step_min,
+       knee_trim_step_max, slope_trim_step_min, slope_trim_step_max and trims_zero; every locked
+       row judged with both trims at zero; the planted fault replica_knee_sign_swapped, aimed at
+       knee_trim_step_min

@@ -2,6 +2,9 @@
 * vzs is the error amplifier's sense input; the level above ties it to vz.
 .subckt clibias_core vdd1 vdd2 vddl vss cath vz vzs en_ref_l filt_l en_reg_l
 + b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l
++ cmp_en_l cmp_clk_l swap_l decision_l offset0_l offset1_l offset2_l offset3_l offset4_l offset5_l
++ offset_sign_l knee0_l knee1_l knee2_l knee3_l knee4_l knee5_l knee6_l knee7_l knee_sign_l
++ slope0_l slope1_l slope2_l slope3_l slope4_l slope5_l slope6_l slope_sign_l
 
 * vddl good
 Xlgood vdd1 vddl vss lgood lgood_b lgood
@@ -24,8 +27,18 @@ Xs_v3 v3_l v3 v3_b vdd2 vddl lgood lgood_b vss lshift
 Xs_v4 v4_l v4 v4_b vdd2 vddl lgood lgood_b vss lshift
 Xs_v5 v5_l v5 v5_b vdd2 vddl lgood lgood_b vss lshift
 
+* servo shifters to vdd2
+* The trims' magnitude bits need none: they switch NMOS sources at vss, which 1.08 V turns
+* fully on, and lgood gates them in the blocks as it holds the shifters.
+Xs_cen cmp_en_l cmp_en cmp_en_b vdd2 vddl lgood lgood_b vss lshift
+Xs_cclk cmp_clk_l cmp_clk cmp_clk_b vdd2 vddl lgood lgood_b vss lshift
+Xs_swap swap_l swap swap_b vdd2 vddl lgood lgood_b vss lshift
+Xs_osign offset_sign_l offset_sign offset_sign_b vdd2 vddl lgood lgood_b vss lshift
+Xs_ksign knee_sign_l knee_sign knee_sign_b vdd2 vddl lgood lgood_b vss lshift
+Xs_ssign slope_sign_l slope_sign slope_sign_b vdd2 vddl lgood lgood_b vss lshift
+
 * reference
-Xref vdd1 vss en_ref en_ref_b ip_dac ip_rep ip_amp ip_sink in_amp ref_beta
+Xref vdd1 vss en_ref en_ref_b ip_dac ip_rep ip_amp ip_sink in_amp ip_cmp ref_beta
 
 * mirror DAC
 Xbias vdd1 vss cath ip_dac en_ref en_ref_b filt filt_b b0 b1 b2 b3 b4 b0_b b1_b b2_b b3_b b4_b
@@ -34,11 +47,17 @@ Xarray g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 vss da
 
 * replica
 Xrep vdd2 vss ip_rep en_ref en_ref_b v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b
-+ icopy_a icopy_b vrep en_reg_b replica
++ icopy_a icopy_b vrep en_reg_b lgood knee0_l knee1_l knee2_l knee3_l knee4_l knee5_l knee6_l
++ knee7_l knee_sign knee_sign_b slope0_l slope1_l slope2_l slope3_l slope4_l slope5_l slope6_l
++ slope_sign slope_sign_b replica
 
 * regulator
 Xamp vdd1 vdd2 vss vzs vrep gate ip_amp in_amp en_reg en_reg_b en_ref en_ref_b erramp
 Xdrv vdd1 vss gate vz cath ip_sink en_reg en_reg_b en_ref en_ref_b vzdrive
+
+* stray-null servo's comparator on Rt
+Xcmp vdd2 vddl vss lgood ip_cmp cmp_en cmp_en_b cmp_clk cmp_clk_b swap swap_b offset0_l offset1_l
++ offset2_l offset3_l offset4_l offset5_l offset_sign offset_sign_b vz cath decision_l servo_cmp
 
 * estimated wire loads: 300 um to the pad, 50 um between dac_bias and the array, 100 um
 * elsewhere, 0.2 fF/um; lgood runs 300 um along the shifters
@@ -57,6 +76,7 @@ Xw_iprep ip_rep vss cparasitic c=20f
 Xw_ipamp ip_amp vss cparasitic c=20f
 Xw_ipsink ip_sink vss cparasitic c=20f
 Xw_inamp in_amp vss cparasitic c=20f
+Xw_ipcmp ip_cmp vss cparasitic c=20f
 
 * dac_bias to the array
 Xw_g g vss cparasitic c=10f
@@ -109,4 +129,41 @@ Xw_v2b v2_b vss cparasitic c=20f
 Xw_v3b v3_b vss cparasitic c=20f
 Xw_v4b v4_b vss cparasitic c=20f
 Xw_v5b v5_b vss cparasitic c=20f
+* servo lines: 100 um each from the shifters or the logic edge, and the comparator's taps
+Xw_vzcmp vz vss cparasitic c=20f
+Xw_cathcmp cath vss cparasitic c=20f
+Xw_cmpen cmp_en vss cparasitic c=20f
+Xw_cmpenb cmp_en_b vss cparasitic c=20f
+Xw_cmpclk cmp_clk vss cparasitic c=20f
+Xw_cmpclkb cmp_clk_b vss cparasitic c=20f
+Xw_swap swap vss cparasitic c=20f
+Xw_swapb swap_b vss cparasitic c=20f
+Xw_offsetsign offset_sign vss cparasitic c=20f
+Xw_offsetsignb offset_sign_b vss cparasitic c=20f
+Xw_kneesign knee_sign vss cparasitic c=20f
+Xw_kneesignb knee_sign_b vss cparasitic c=20f
+Xw_slopesign slope_sign vss cparasitic c=20f
+Xw_slopesignb slope_sign_b vss cparasitic c=20f
+Xw_decision decision_l vss cparasitic c=20f
+Xw_offset0 offset0_l vss cparasitic c=20f
+Xw_offset1 offset1_l vss cparasitic c=20f
+Xw_offset2 offset2_l vss cparasitic c=20f
+Xw_offset3 offset3_l vss cparasitic c=20f
+Xw_offset4 offset4_l vss cparasitic c=20f
+Xw_offset5 offset5_l vss cparasitic c=20f
+Xw_knee0 knee0_l vss cparasitic c=20f
+Xw_knee1 knee1_l vss cparasitic c=20f
+Xw_knee2 knee2_l vss cparasitic c=20f
+Xw_knee3 knee3_l vss cparasitic c=20f
+Xw_knee4 knee4_l vss cparasitic c=20f
+Xw_knee5 knee5_l vss cparasitic c=20f
+Xw_knee6 knee6_l vss cparasitic c=20f
+Xw_knee7 knee7_l vss cparasitic c=20f
+Xw_slope0 slope0_l vss cparasitic c=20f
+Xw_slope1 slope1_l vss cparasitic c=20f
+Xw_slope2 slope2_l vss cparasitic c=20f
+Xw_slope3 slope3_l vss cparasitic c=20f
+Xw_slope4 slope4_l vss cparasitic c=20f
+Xw_slope5 slope5_l vss cparasitic c=20f
+Xw_slope6 slope6_l vss cparasitic c=20f
 .ends clibias_core

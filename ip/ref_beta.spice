@@ -1,5 +1,5 @@
 * ref_beta: beta-multiplier reference with a CTAT branch and cascoded outputs (vdd1)
-.subckt ref_beta vdd1 vss en en_b ip_dac ip_rep ip_amp ip_sink in_amp
+.subckt ref_beta vdd1 vss en en_b ip_dac ip_rep ip_amp ip_sink in_amp ip_cmp
 * beta multiplier core, about 12.5 uA rising with temperature
 XM3 m3 a vdd1 vdd1 sg13_hv_pmos w=20u l=2u  ; wide for a low Vdsat at 2.375 V and 20 uA
 XM3c t b m3 vdd1 sg13_hv_pmos w=20u l=1u
@@ -49,6 +49,8 @@ XOa1 oa sa vdd1 vdd1 sg13_hv_pmos w=5u l=2u m=2
 XOa2 ip_amp sb oa vdd1 sg13_hv_pmos w=5u l=1u m=2
 XOs1 os sa vdd1 vdd1 sg13_hv_pmos w=5u l=2u m=2
 XOs2 ip_sink sb os vdd1 sg13_hv_pmos w=5u l=1u m=2
+XOc1 oc sa vdd1 vdd1 sg13_hv_pmos w=5u l=2u m=2
+XOc2 ip_cmp sb oc vdd1 sg13_hv_pmos w=5u l=1u m=2
 XOn1 on sa vdd1 vdd1 sg13_hv_pmos w=5u l=2u m=2
 XOn2 na sb on vdd1 sg13_hv_pmos w=5u l=1u m=2
 

@@ -20,10 +20,11 @@ CROSS_CONDITIONS := $(foreach place,$(CROSS_PLACES),$(call cross_supplies,$(plac
 # The vdd2 bench sweeps Vdd2 over its range itself, so it runs once for both ends.
 CROSS_SWEPT := $(foreach place,$(CROSS_PLACES),$(call cross_vdd1,$(place)))
 
-# stray, codestep and wake only once the project's configuration has them
+# the later benches only once the project's configuration has them
 CROSS_PROJECT_BENCHES := $(shell $(PYTHON) -c 'import tomllib; \
   print(" ".join(b["name"] for b in tomllib.load(open("signoff/clibias.toml", "rb")).get("bench", [])))')
-CROSS_BENCHES := start dac loop psrr offset pd $(filter stray codestep wake,$(CROSS_PROJECT_BENCHES))
+CROSS_BENCHES := start dac loop psrr offset pd \
+  $(filter stray codestep wake servo_cmp trims servo_balance,$(CROSS_PROJECT_BENCHES))
 
 CROSS_RUNS := $(foreach bench,$(CROSS_BENCHES),$(foreach condition,$(CROSS_CONDITIONS),\
   $(CROSS_DIR)/$(bench)/$(condition)/rc)) \

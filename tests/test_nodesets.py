@@ -77,3 +77,26 @@ def test_command_line_needs_raw_files(tmp_path, capsys):
     write_raw(tmp_path / "op-t27-corner-k1.0-c4.raw", CORE)
     assert nodesets.main([str(tmp_path), "--run", "run", "-o", str(tmp_path / "out.spice")]) == 0
     assert (tmp_path / "out.spice").read_text().count(".nodeset") >= 1
+
+
+def test_servo_keys(tmp_path):
+    a = write_raw(tmp_path / "op-t27-corner-k1.0-c4-l0.96-r16-kt-96-st-36.raw",
+                  dict(CORE, **{"v(vdd2)": 2.5}))
+    b = write_raw(tmp_path / "op-t27-corner-k1.0-c4-l0.96-r16-kt0-st0.raw",
+                  dict(CORE, **{"v(vdd2)": 2.5}))
+    text, count = nodesets.make_table([a, b], "a test run")
+    assert count == 2
+    tests = [line for line in text.splitlines() if line.startswith((".if", ".elseif"))]
+    assert "abs(lknee - 0.96) < 1e-6 && abs(rs - 16) < 1e-6" in tests[0]
+    assert tests[0].endswith("abs(knee_trim) + abs(slope_trim) == 0)")
+    assert tests[1].endswith("abs(knee_trim) + abs(slope_trim) > 0)")
+    other = write_raw(tmp_path / "op-t27-corner-k1.0-c4-l0.96-r16-kt5-st0.raw",
+                      dict(CORE, **{"v(vdd2)": 2.5}))
+    with pytest.raises(nodesets.NodesetError, match="met twice"):
+        nodesets.make_table([a, other], "run")
+    plain = write_raw(tmp_path / "op-t27-corner-k1.0-c24.raw", CORE)
+    with pytest.raises(nodesets.NodesetError, match="servo and plain"):
+        nodesets.make_table([a, plain], "run")
+    with pytest.raises(nodesets.NodesetError, match="name is not"):
+        nodesets.make_table([write_raw(tmp_path / "op-t27-corner-k1.0-c4-l0.96-kt1-st2.raw", CORE)],
+                            "run")

@@ -9,7 +9,12 @@ condition with no entry, or an entry left stale by a change in the circuit, fall
 gmin stepping and costs time, not accuracy.
 
 Each entry holds one condition, keyed by the corner's Vdd1, the temperature, the Vdd2 that
-the operating point starts at, the code and the knee. The core's nets are set, the mirror
+the operating point starts at, the code and the knee. The servo bench's points carry the laser's
+knee and series resistance and both trims in their names, and go into a file of their own,
+because only that bench defines those parameters. Its entries hold one point with both trims at
+zero and one at the trims that the bench found, which starts every trimmed point it visits: a
+few trim steps move the core's nets by millivolts, where a cold start at a new trim setting
+needs gmin stepping and can fail. The core's nets are set, the mirror
 array's extracted inner nets with them (at 27 and 85 C the points do not converge without
 them), but no device-internal node and none of the bench's own, so that every bench with the
 same core and drive can include the file. ngspice ignores, with a warning, a nodeset on a net
@@ -21,8 +26,11 @@ import re
 import sys
 from pathlib import Path
 
+NUMBER = r"-?\d+(?:\.\d+)?(?:e-?\d+)?"
 RAW_NAME = re.compile(r"^op-t(?P<temp>-?\d+(?:\.\d+)?)-(?P<supply>corner|start)"
-                      r"-k(?P<knee>\d+(?:\.\d+)?)-c(?P<code>\d+)\.raw$")
+                      r"-k(?P<knee>\d+(?:\.\d+)?)-c(?P<code>\d+)"
+                      rf"(?:-l(?P<lknee>{NUMBER})-r(?P<rs>{NUMBER})"
+                      r"-kt(?P<kt>-?\d+)-st(?P<st>-?\d+))?\.raw$")
 KEEP = re.compile(r"^v\((?:xcore\.[^#()]+|cath|vz|xlaser\.j)\)$")
 PER_LINE = 6
 
@@ -66,21 +74,30 @@ def read_raw(path):
 
 
 def condition(path, values):
-    """The key of one raw file: Vdd1, temperature, Vdd2, code and knee."""
+    """The key of one raw file: Vdd1, temperature, Vdd2, code and knee, and for the servo
+    bench the laser's knee and series resistance and both trims."""
     match = RAW_NAME.match(Path(path).name)
     if not match:
-        raise NodesetError(f"{path}: name is not op-tTEMP-SUPPLY-kKNEE-cCODE.raw")
+        raise NodesetError(f"{path}: name is not op-tTEMP-SUPPLY-kKNEE-cCODE[-lKNEE-rRS-ktK-stS].raw")
     for net in ("v(vdd1)", "v(vdd2)"):
         if net not in values:
             raise NodesetError(f"{path}: no {net}")
+    servo = None
+    if match["kt"] is not None:
+        trimmed = int(match["kt"]) != 0 or int(match["st"]) != 0
+        servo = (float(match["lknee"]), float(match["rs"]), trimmed)
     return (round(values["v(vdd1)"], 6), float(match["temp"]), round(values["v(vdd2)"], 6),
-            int(match["code"]), float(match["knee"]))
+            int(match["code"]), float(match["knee"]), servo)
 
 
 def entry(key, values):
-    vdd, temp, vdd2, code, knee = key
+    vdd, temp, vdd2, code, knee, servo = key
     test = (f"abs(vdd - {vdd:g}) < 1e-6 && abs(ns_temp - ({temp:g})) < 1e-6 && "
             f"abs(ns_vdd2 - {vdd2:g}) < 1e-6 && code == {code} && abs(vknee - {knee:g}) < 1e-6")
+    if servo is not None:
+        lknee, rs, trimmed = servo
+        test += f" && abs(lknee - {lknee:g}) < 1e-6 && abs(rs - {rs:g}) < 1e-6"
+        test += " && abs(knee_trim) + abs(slope_trim) " + ("> 0" if trimmed else "== 0")
     tokens = [f"{name}={value:.7g}" for name, value in values.items() if KEEP.match(name)]
     if not tokens:
         raise NodesetError(f"no core nets in the operating point at {key}")
@@ -94,6 +111,8 @@ def make_table(paths, run_text):
     for path in paths:
         values = read_raw(path)
         key = condition(path, values)
+        if entries and (key[-1] is None) != (next(iter(entries))[-1] is None):
+            raise NodesetError(f"{path}: servo and plain operating points in one file")
         if key in entries:
             raise NodesetError(f"{path}: condition {key} met twice")
         entries[key] = {name: value for name, value in values.items() if KEEP.match(name)}
@@ -103,7 +122,7 @@ def make_table(paths, run_text):
            f"* From {run_text}.",
            "* Starting points for Newton's method at each condition; see tools/nodesets.py.",
            "* A bench that includes this file sets ns_temp to $temp and ns_vdd2 to its first Vdd2."]
-    for number, key in enumerate(sorted(entries)):
+    for number, key in enumerate(sorted(entries, key=lambda key: (key[:-1], key[-1] or ()))):
         test, lines = entry(key, entries[key])
         out.append((".if" if number == 0 else ".elseif") + f" ({test})")
         out.extend(lines)

@@ -1,9 +1,9 @@
 * 1.2 V drive of clibias: 50 MHz clock, reset, power-down, DAC code and knee code,
 * every input through 50 ohm with 100 ps edges, each level following the bench's vddl node
-* pd is released at tpd; rst_n rises at 100 ns
+* pd is released at tpd; rst_n rises at 100 ns; the clock gives clk_cycles cycles, set by the bench
 .func bit(n, k) = floor(n / pow(2, k)) - 2 * floor(n / pow(2, k + 1))
 
-Vclk_unit clk_u 0 PULSE(0 1 5n 100p 100p 9.9n 20n)
+Vclk_unit clk_u 0 PULSE(0 1 5n 100p 100p 9.9n 20n {clk_cycles})
 Vrst_unit rst_u 0 PWL(0 0 100n 0 100.1n 1)
 Vpd_unit pd_u 0 PWL(0 1 {tpd} 1 {tpd + 100p} 0)
 Bclk clk_s 0 V = v(clk_u) * v(vddl)

@@ -4,7 +4,7 @@
 .control
 save i(Vil) i(VL) v(xdut.vz) v(xdut.xcore.xrep.top) v(xdut.xcore.xrep.low) v(xdut.xcore.xref.qc)
 + v(ready)
-tran 2n 5u
+tran 2n 5u 0 20n
 meas tran ifinal avg i(Vil) from = 4.7u to = 5u
 meas tran vzfinal avg v(xdut.vz) from = 4.7u to = 5u
 let ierr = abs(i(Vil) / ifinal - 1)

@@ -40,12 +40,17 @@ Ev4b v4_b 0 vdd2 0 {1 - bit(vlr, 4)}
 Ev5b v5_b 0 vdd2 0 {1 - bit(vlr, 5)}
 
 * reference, mirror and replica enabled, filters in use
-Xref vdd1 0 vdd1 0 ip_dac ip_rep ip_amp ip_sink in_amp ref_beta
+Xref vdd1 0 vdd1 0 ip_dac ip_rep ip_amp ip_sink in_amp ip_cmp ref_beta
 Xbias vdd1 0 cath ip_dac vdd1 0 vdd1 0 b0 b1 b2 b3 b4 b0_b b1_b b2_b b3_b b4_b
 + g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 icopy_a icopy_b dac_bias
 Xarray g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 0 dac_array
 Xrep vdd2 0 ip_rep vdd1 0 v0 v1 v2 v3 v4 v5 v0_b v1_b v2_b v3_b v4_b v5_b
-+ icopy_a icopy_b vrep 0 replica
++ icopy_a icopy_b vrep 0
++ lgood 0 0 0 0 0 0 0 0 0 trimoff 0 0 0 0 0 0 0 0 trimoff replica
+
+* servo trims at zero, vddl good
+Vlg lgood 0 {vdd}
+Vtoff trimoff 0 {vdd2}
 
 .control
 set wr_singlescale

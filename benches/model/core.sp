@@ -14,7 +14,10 @@ Vil vdd2 an 0
 .save i(Vil)
 Xlaser an cath laser vknee = {vknee}
 Xcore vdd1 vdd2 vddl 0 cath vz vz en_ref_l filt_l en_reg_l
-+ b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l clibias_core
++ b0_l b1_l b2_l b3_l b4_l v0_l v1_l v2_l v3_l v4_l v5_l
++ cmp_en_l cmp_clk_l swap_l decision_l offset0_l offset1_l offset2_l offset3_l offset4_l offset5_l
++ offset_sign_l knee0_l knee1_l knee2_l knee3_l knee4_l knee5_l knee6_l knee7_l knee_sign_l
++ slope0_l slope1_l slope2_l slope3_l slope4_l slope5_l slope6_l slope_sign_l clibias_core
 
 .control
 set wr_singlescale

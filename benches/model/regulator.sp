@@ -17,7 +17,7 @@ Vstep cath vrep 0
 .save i(Vstep) v(vz) v(vrep) v(cath)
 
 * reference, amplifier and pass device enabled
-Xref vdd1 0 vdd1 0 ip_dac ip_rep ip_amp ip_sink in_amp ref_beta
+Xref vdd1 0 vdd1 0 ip_dac ip_rep ip_amp ip_sink in_amp ip_cmp ref_beta
 Xamp vdd1 vdd2 0 vz vrep gate ip_amp in_amp vdd1 0 vdd1 0 erramp
 Xdrv vdd1 0 gate vz cath ip_sink vdd1 0 vdd1 0 vzdrive
 

@@ -10,7 +10,10 @@ sign-off run named below), and the laser current stays put whatever its anode su
 is the pseudo-balanced regulator of "SiGe Driver Circuit for Short-Reach Applications and Beyond"
 (Section III-B) with a current-tracking replica. The replica's knee code is a string of
 temperature-flat steps in series with a fixed multiplier that falls about 2 mV/K like the laser, so
-it tracks the laser at every knee.
+it tracks the laser at every knee. For lasers that differ from the bench laser, the core also
+carries the analog half of a stray-null servo: a clocked comparator across the termination and two
+signed trims of the replica (a knee trim and a slope trim), whose logic is still to come, so the
+macro holds them off.
 
 ```
   vdd2 ──┬───────────────────────────────────┬──────── laser anode
@@ -25,7 +28,7 @@ it tracks the laser at every knee.
   ref_beta ─► mirrors         Cz ═╪═ vz ─────────┤ class-A    │
   (vdd1)      │                                  ▼ sink       │
               └─► dac_bias ─► dac_array (31 units of 0.5 mA) ◄┘
-  vddl: seq (SystemVerilog, sg13g2_stdcell) ─► lshift x14 ─► enables and codes
+  vddl: seq (SystemVerilog, sg13g2_stdcell) ─► lshift x20 ─► enables, codes, servo controls
   lgood holds every shifter in power-down while vddl is absent
 ```
 
@@ -158,7 +161,8 @@ Other targets, all outside CI:
 | `make flow` | runs the sequencer through the stock OpenROAD flow and writes its routed netlist |
 | `make sim-cells` | wakes the whole circuit once at tt, code 24, with the routed sequencer as the kit's transistor-level cells |
 | `make plots` | remakes the plots in doc/img |
-| `make nodesets` | writes benches/lib/nodesets.spice, the starting points of the offset, stray, vdd2 and codestep benches' operating points, from nominal runs at the three corners and at ss, 85 C and Vdd2 2.7 V (about 6 CPU-minutes in make nodesets on 665ad31); run it after a change in the core |
+| `make nodesets` | writes benches/lib/nodesets.spice, the starting points of the core benches' operating points, from nominal runs at the three corners and at the crossings that the project's rows run, and benches/lib/nodesets_servo.spice, the points of servo_balance's search (about 50 CPU-minutes in its run during this work, most of it the servo bench's cold first pass); run it after a change in the core |
+| `make servo-lasers` | runs servo_balance with all four spread lasers at both knees at the three corners |
 
 The results table is written by `python3 tools/results_table.py
 build/signoff/clibias/spec/values.csv --run "..." --readme README.md` after a sign-off run.

@@ -43,6 +43,11 @@ Vdd2 may lie above or below Vdd1. Every n-well on a vdd2-referenced node ties to
 replica's switches are driven from level shifters on vdd2. While vddl is absent, lgood holds every
 level shifter in power-down.
 
+The servo pin of the plan is not there yet. The core carries the stray-null servo's comparator and
+the replica's two trims (section Stray-null servo), but the sequencer does not drive them, so the
+macro holds the comparator off and both trims at zero, and every figure on this page is that of
+the macro with the servo off.
+
 ## Operating conditions
 
 | quantity | min | max | unit |
@@ -171,6 +176,46 @@ adds little. The stray current is an error in the laser's absolute current, not 
 Vdd2: at ff_hot and code 24 Rt carries 0.74 mA from Vz into the cathode, and the laser receives
 that much less than the DAC sinks. At ss, 85 C, Vdd1 2.375 V and Vdd2 2.7 V, M0 still carries
 0.67 mA (development runs of the stray bench on the tree of 81b249b with the new figure).
+
+## Stray-null servo
+
+The replica nulls Rt's current only while the fitted laser matches the bench laser. A real laser
+that differs in knee, series resistance or tempco gets a stray current of about 14 uA for every
+millivolt between it and the replica. The servo mode closes that loop on the DC voltage across Rt.
+Its analog parts are built and tested here: a comparator on V(vz) - V(cath), and two signed
+trims of the replica. The logic that runs them (swap phase, offset-trim and replica-trim counts,
+calibration, tracking) is not built yet and stands on the pending list.
+
+The comparator (servo_cmp) reads both ends of Rt through equal 0.5 us filters, swaps them on
+command, and decides on each rising clock edge. Its own offset trim is stepped by the logic on
+equal decisions of a swap pair, since swapping alone would leave the raw offset as a dead band.
+The replica's knee trim adds a flat voltage, the same at every code, and its slope trim scales
+the 20 ohm term. Calibrating the knee trim at code 4 and the slope trim at code 24 keeps the
+balance right at every code between.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+CMP_ROWS
+| knee trim step, least to largest over every carry (mV) | KNEE_STEP | 0.3 to 0.6 |
+| knee trim range, the smaller sign (mV) | KNEE_RANGE | at least 80 |
+| slope trim step, least to largest (% of the 20 ohm term) | SLOPE_STEP | at most 0.5, above 0 |
+| slope trim range, the smaller sign (%) | SLOPE_RANGE | at least 35 |
+| replica shift with both trims at zero, signs flipped (uV) | ZERO_SHIFT | 10 |
+BAL_ROWS
+
+The comparator's figures come from its bench alone, its inputs from bench sources; the residual
+and dead band are the mean plus and minus three sigma over 30 mismatch samples at common mode
+1.2 V, and the common-mode ends (0.55 V and the lesser of 1.85 V and Vdd2 - 0.85 V) were run
+nominally. The trims' figures come from the replica alone with its copies from bench sources,
+codes 4 and 24 and both knees. The balance rows come from the core with bench lasers spread 40 mV
+in knee, 20% in series resistance and 0.5 mV/K in tempco, one at each knee (the one that pulls the
+trims furthest), pulled in to the edge of the lasers served where needed; both trims are stepped
+by operating points to the balance at codes 4 and 24, and the stray current is judged there and
+at code 14. BAL_NOTE
+
+With the trims at full positive scale, Vlr moves by up to 3.5 mV over Vdd2 at tt (5.1 mV at
+ss_cold, knee 1.3 V, code 24), against 0.8 mV with the trims at zero. The servo's tracking takes
+that out in use; with the servo off the trims are zero and nothing moves.
 
 ## Crossings of the corners
 
@@ -474,9 +519,13 @@ shunt on every node to let the operating point converge, which adds a few nA in 
 that take operating points and small-signal runs (vdd2, psrr, offset, loop, stray) carry the same
 shunt, because without it an operating point at ss_cold took five times longer.
 
-The offset, stray and vdd2 benches start each operating point from a nodeset of every core net,
-taken from the nominal operating point at the same corner, temperature, Vdd2, code and knee
-(benches/lib/nodesets.spice, written by make nodesets from benches/nodesets.sp). A nodeset only
+The offset, stray, vdd2, loop, psrr and codestep benches start each operating point from a
+nodeset of every core net, taken from the nominal operating point at the same corner, temperature,
+Vdd2, code and knee, at the three corners and at the crossings that the project's rows run
+(benches/lib/nodesets.spice, written by make nodesets from benches/nodesets.sp). servo_balance
+has its own table of the points its search visits (benches/lib/nodesets_servo.spice, from the same
+bench with write_ops = 1), because every operating point at a new trim setting otherwise takes
+15 to 20 s of gmin stepping. A nodeset only
 starts Newton's method; the answer is the circuit's own, and the figures are the same to six
 digits as from a cold start (every row's value in the CI runs of f31c3c0 and 1fb0292 compared).
 Without it every operating point takes about 2,000 iterations of gmin stepping, slowed by the
@@ -489,3 +538,8 @@ transient fallback since Q1's collector hangs on the diode M8, and signoff notes
 is fully off in that state, and its start times are those of the earlier circuit within 0.01 us.
 A code change in the codestep bench is driven as the sequencer drives it: the bits and filt from
 50 ohm sources with 100 ps edges, filt low for 0.3 us from each change.
+
+In main and wake the bench clock stops after 150 cycles (3 us), once ready has risen. Through
+d_cosim the clock reaches no analog node, and its edges set the time step; main at ff_hot,
+code 4 gave di_pct 0.1407% against 0.14075% with the clock running, in about a quarter of the
+time (development runs on ee9cc0d).

@@ -209,6 +209,74 @@ is named.
   sampled inside its setup window could register 11111. The code is now registered, then clamped
   and registered again into the bits, one clock later.
 
+## Stray-null servo
+
+Figures here come from development runs of `signoff sim` with the named bench on the named
+corner (schematic blocks, the array extracted), unless a CI run is named.
+
+- **The comparator's latch stalled at its balance point.** A fast StrongARM latch sat with about
+  50 uA through it, because gear integration takes long steps near the balance and damps the
+  regeneration. Its tail is now weak (1 um by 2 um) and each output carries 37 fF, so regeneration
+  takes a few ns, and three resistor-loaded stages (gain about 740) come ahead of it.
+- **Thresholds tenths of a millivolt off under a ramp.** The first preamplifier lagged by over
+  100 ns (long rppd loads with their own capacitance, Miller load, one high-impedance stage), so
+  a ramped input was read late. Narrow rppd loads and three short stages bring the delay to about
+  40 ns, and the bench clocks at 100 ns.
+- **Offset trim not monotonic at 31 to 32.** Equal switches under every unit degenerated the large
+  bits. The switches now grow with their bit (m = 2^k).
+- **Offset-trim range spread by 10% over mismatch samples.** A 1 um by 1 um PMOS fed the trim's unit
+  diode. It is now 3 um by 4 um.
+- **Operating points of the comparator needed gmin stepping**, and at ss its holding latch
+  settled midway. The bench refreshes its nodesets from its first operating point.
+- **A clock edge stepped over.** ngspice dropped the breakpoint at the end of a pulse edge, from
+  rounding in its period arithmetic. The bench's ramp corners sit 1 ns before each clock edge.
+- **Timestep too small at ibias** in one or two of 30 samples. 1 pF on the bias pin, KLU and a
+  1 Tohm shunt on every node in the bench removed it.
+- **Thresholds quantised to 0.01 mV.** `$&` keeps six digits, so the bench drives the difference
+  from its own small-valued source and keeps its state in the const plot; it destroys each plot
+  after use, since dozens of kept plots slowed the control language tenfold.
+- **Trim sign switches in the diode's path starved the trims.** In series with the trim diode they
+  dropped 1.2 V at ss and -20 C (knee range 37 mV, slope range 20%). The sign now steers the
+  diode's gate to one of two output pairs, and its switches carry no current.
+- **Short bit switches leaked.** 0.45 um switches leaked 5 pA each at 85 C, and the zero-trim
+  shift was 28 uV. 1 um switches leak 0.4 pA, and the shift is 2 uV (trims bench, ff_hot).
+- **The trims moved with Vdd2.** 2 um units change about 11% a volt in weak inversion, so full
+  trims moved Vlr by up to 18 mV over Vdd2. A cascode on each array and 16 um NMOS for the
+  reference and sinks bring it to 3.5 mV at tt (5.1 mV at ss_cold, vlr 60, code 24, both trims at
+  full positive scale). The residual is carried by the servo's tracking; with the trims at zero
+  nothing moves.
+- **Positive and negative trim paths unequal.** With 2 um output mirrors the positive path's gain
+  was 18% above the negative one and the multiplier's current moved by 2%. Longer mirrors bring
+  that to 0.2 to 0.3%.
+- **Operating points at a new trim setting need gmin stepping.** Every whole-core operating point
+  at nonzero trims took 15 to 20 s of gmin stepping at tt, where the zero-trim point takes 1 s from
+  its nodeset. Nodesets taken at zero trim, at trims of 1, or at trims near the target (100 and 40
+  against 130 and 50) did not bring direct convergence, nor did alter without a reset, a larger
+  iteration limit, source stepping or the transient operating point. A dc sweep of the knee trim
+  with the bits switched at whole codes fell back to gmin stepping at many points and did not
+  finish in 10 minutes. The trims bench therefore sweeps a point index on the replica alone, with
+  ten linear sub-steps between codes, and servo_balance takes few operating points: Newton steps
+  from the trims' nominal sensitivities, corrected by Broyden's rule, converge in two or three
+  steps, and make nodesets records the bench's own points, so that CI starts each one near its
+  answer.
+- **A cold operating point failed at one trim setting.** At ff_hot, knee 1.3 V, the point at knee
+  trim 23 and slope trim 108, code 4, failed gmin stepping, source stepping and the transient
+  operating point (trouble at the reference's npn), while 24 and 108 converged. It failed with
+  ngspice's KLU solver, which had been taken for 7 to 15% less time, and converges with the default
+  one (f = -0.097 mV), so no bench uses KLU. A failed point
+  leaves the last plot in place, and the search read its stale value and wandered. The nodesets
+  of the servo bench now hold, for each laser and code, the point at zero trim and one at the trims
+  found, and every trimmed point starts from the latter; make nodesets runs the bench twice, the
+  second time from the first pass's table, and writes only points that converged.
+- **Newton steps from a clipped error.** Where the replica sits far from a laser at the edge of the
+  lasers served, M0 cuts off at zero trim and V(vz) - V(cath) sticks near -52 mV (the sink's
+  current times Rt), which says nothing of the trims. Broyden's update from such a step spoiled the
+  Jacobian. The update is now skipped when M0 carries under 0.1 mA at either end of a step.
+- **A load on the comparator's output broke the model bench.** The bench drive put 5 fF on the
+  decision line, and the model's Verilog-A deck, which includes the drive but not the core, had a
+  node with only a capacitor on it (singular matrix; full sign-off run during this work). The
+  load was dropped: the core's own wire load is on that line.
+
 ## Logic interface
 
 - **lgood drew 0.41 uA at ff_hot** with four 10 um pull-ups in series; six bring it to 0.27 uA.
