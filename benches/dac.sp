@@ -54,6 +54,7 @@ Xarray g gref dref d0 d1 d2 d3 d4 ka0 ka1 ka2 ka3 ka4 kb0 kb1 kb2 kb3 kb4 0 dac_
 XLr ip_rep ip_rep 0 0 sg13_hv_nmos w=10u l=1u
 XLa ip_amp ip_amp 0 0 sg13_hv_nmos w=10u l=1u
 XLs ip_sink ip_sink 0 0 sg13_hv_nmos w=10u l=1u
+XLc ip_cmp ip_cmp 0 0 sg13_hv_nmos w=10u l=1u
 XLn in_amp in_amp vdd2 vdd2 sg13_hv_pmos w=10u l=1u
 Vca vdd2 ca 0
 Vcb vdd2 cb 0

@@ -4,9 +4,9 @@ clibias main: whole circuit woken by the sequencer, then Vdd2 stepped from 2.2 t
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/top_drive.spice
 .param code = 4 vlr = 60 vknee = 1.3 tpd = 200n
-* The clock stops after 3 us, once ready has risen: through d_cosim it reaches no analog
+* The clock stops after 2.4 us, once ready has risen: through d_cosim it reaches no analog
 * node, and its edges would otherwise set the time step for the rest of the run.
-.param clk_cycles = 150
+.param clk_cycles = 120
 * The copies' stacks leave about a hundred inner nodes floating in power-down, where this bench
 * starts, and the operating point fails without a 1 Tohm shunt on every node (a few nA in all).
 .options reltol = 1e-4 method = gear rshunt = 1e12
@@ -29,7 +29,7 @@ Xdut vdd1 vdd2 vddl 0 cath clk rst_n pd code0 code1 code2 code3 code4
 * 3% limit gives no di_pct.
 .control
 save i(Vil) v(ready)
-tran 2n 17u 0 20n
+tran 2n 17u 0 100n
 meas tran ilow avg i(Vil) from = 7u to = 8u
 meas tran ilow_first avg i(Vil) from = 7u to = 7.5u
 meas tran ilow_second avg i(Vil) from = 7.5u to = 8u

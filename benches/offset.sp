@@ -3,7 +3,7 @@ clibias offset: regulator error Vz - vrep with its laser, core with static input
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
 .include $ROOT/benches/lib/nodesets.spice
-.param code = 14 vlr = 0 vknee = 1.0
+.param code = 4 vlr = 0 vknee = 1.0
 * Nodesets start each operating point near its answer: ns_temp takes the run's temperature
 * below, and ns_vdd2 is the Vdd2 of the run.
 .param ns_temp = 1000 ns_vdd2 = {vdd2}
@@ -20,7 +20,10 @@ Xcore vdd1 vdd2 vddl 0 cath vz vz en_ref_l filt_l en_reg_l
 + offset_sign_l knee0_l knee1_l knee2_l knee3_l knee4_l knee5_l knee6_l knee7_l knee_sign_l
 + slope0_l slope1_l slope2_l slope3_l slope4_l slope5_l slope6_l slope_sign_l clibias_core
 
-* the error of larger size over both knees and codes 4, 14, 24, with its sign
+* the error of larger size over both knees and codes 4 and 24, with its sign
+* The two codes set the ends of Vz's common mode at each knee. Code 14 lay between them in 172 of
+* 180 cases and was never the worst (CI run of 90472cb, 30 samples at each corner), so it is left
+* out to save a third of the bench's time.
 .control
 alterparam ns_temp = $temp
 set worst = 0
@@ -32,7 +35,7 @@ foreach knee 1.0 1.3
     alterparam vlr = 60
   end
   alterparam vknee = $knee
-  foreach c 4 14 24
+  foreach c 4 24
     alterparam code = $c
     reset
     op

@@ -1,7 +1,7 @@
 clibias refloop: step response of the reference's CTAT loop (Q1, M6 and Rc, Cc at node c)
 .param istep = 0.4u
 * gear: trapezoidal integration leaves a slow numerical drift in the OSDI devices' currents
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * supplies and enable, the reference started from power-down
 V1 vdd1 0 {vdd}
@@ -17,6 +17,7 @@ XLd dd dd 0 0 sg13_hv_nmos w=10u l=1u m=5
 XLr ip_rep ip_rep 0 0 sg13_hv_nmos w=10u l=1u
 XLa ip_amp ip_amp 0 0 sg13_hv_nmos w=10u l=1u
 XLs ip_sink ip_sink 0 0 sg13_hv_nmos w=10u l=1u
+XLc ip_cmp ip_cmp 0 0 sg13_hv_nmos w=10u l=1u
 XLn in_amp in_amp vdd2 vdd2 sg13_hv_pmos w=10u l=1u
 Xref vdd1 0 en en_b ip_dac ip_rep ip_amp ip_sink in_amp ip_cmp ref_beta
 

@@ -1,7 +1,7 @@
 clibias start: ref_beta start-up from enable and from a slow vdd1 ramp
 .param ten = 0.5u tramp = 100u
 * gear: trapezoidal integration leaves a slow numerical drift in the OSDI devices' currents
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * ---- (a) enable step
 V1 vdd1 0 {vdd}
@@ -14,6 +14,7 @@ XLd dd dd 0 0 sg13_hv_nmos w=10u l=1u m=5
 XLr ip_rep ip_rep 0 0 sg13_hv_nmos w=10u l=1u
 XLa ip_amp ip_amp 0 0 sg13_hv_nmos w=10u l=1u
 XLs ip_sink ip_sink 0 0 sg13_hv_nmos w=10u l=1u
+XLc ip_cmp ip_cmp 0 0 sg13_hv_nmos w=10u l=1u
 V2 vdd2 0 {vdd2}
 XLn in_amp in_amp vdd2 vdd2 sg13_hv_pmos w=10u l=1u
 Xref vdd1 0 en en_b ip_dac ip_rep ip_amp ip_sink in_amp ip_cmp ref_beta
@@ -27,6 +28,7 @@ XLdr ddr ddr 0 0 sg13_hv_nmos w=10u l=1u m=5
 XLrr ip_repr ip_repr 0 0 sg13_hv_nmos w=10u l=1u
 XLar ip_ampr ip_ampr 0 0 sg13_hv_nmos w=10u l=1u
 XLsr ip_sinkr ip_sinkr 0 0 sg13_hv_nmos w=10u l=1u
+XLcr ip_cmpr ip_cmpr 0 0 sg13_hv_nmos w=10u l=1u
 XLnr in_ampr in_ampr vdd2 vdd2 sg13_hv_pmos w=10u l=1u
 Xrefr vdd1r 0 enr enbr ip_dacr ip_repr ip_ampr ip_sinkr in_ampr ip_cmpr ref_beta
 

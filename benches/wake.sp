@@ -4,9 +4,9 @@ clibias wake: whole circuit from power-down to its final laser current and Vz
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/top_drive.spice
 .param code = 4 vknee = 1.3 vlr = {floor((vknee - 1) / 5m + 0.5)} tpd = 200n
-* The clock stops after 3 us, once ready has risen: through d_cosim it reaches no analog
+* The clock stops after 2.4 us, once ready has risen: through d_cosim it reaches no analog
 * node, and its edges would otherwise set the time step for the rest of the run.
-.param clk_cycles = 150
+.param clk_cycles = 120
 * The copies' stacks leave about a hundred inner nodes floating in power-down, where this bench
 * starts, and the operating point fails without a 1 Tohm shunt on every node (a few nA in all).
 .options reltol = 1e-4 method = gear rshunt = 1e12

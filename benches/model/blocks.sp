@@ -13,6 +13,7 @@ Vcath cath 0 1.2
 * the reference's other outputs, held near their working points in the core
 Vamp ip_amp 0 1.15
 Vsink ip_sink 0 0.86
+Vcmp ip_cmp 0 0.86
 Vinamp vdd2 in_amp 0.83
 
 * DAC bits on vdd1, knee bits on vdd2, as the shifters give them

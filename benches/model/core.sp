@@ -4,7 +4,10 @@ model comparison: laser current over Vdd2 on the transistors, extracted mirror a
 .include $ROOT/ip/clibias_core.spice
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
+.include $ROOT/benches/lib/nodesets.spice
 .param code = 4 vlr = 0 vknee = 1.0
+* Each sweep starts at Vdd2 2.2 V from the nodeset of that condition.
+.param ns_temp = 1000 ns_vdd2 = 2.2
 .options rshunt = 1e12
 
 V1 vdd1 0 {vdd}
@@ -20,6 +23,7 @@ Xcore vdd1 vdd2 vddl 0 cath vz vz en_ref_l filt_l en_reg_l
 + slope0_l slope1_l slope2_l slope3_l slope4_l slope5_l slope6_l slope_sign_l clibias_core
 
 .control
+alterparam ns_temp = $temp
 set wr_singlescale
 set wr_vecnames
 foreach knee 1.0 1.3

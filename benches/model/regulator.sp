@@ -18,6 +18,7 @@ Vstep cath vrep 0
 
 * reference, amplifier and pass device enabled
 Xref vdd1 0 vdd1 0 ip_dac ip_rep ip_amp ip_sink in_amp ip_cmp ref_beta
+XLc ip_cmp ip_cmp 0 0 sg13_hv_nmos w=10u l=1u
 Xamp vdd1 vdd2 0 vz vrep gate ip_amp in_amp vdd1 0 vdd1 0 erramp
 Xdrv vdd1 0 gate vz cath ip_sink vdd1 0 vdd1 0 vzdrive
 

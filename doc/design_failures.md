@@ -376,3 +376,17 @@ refloop bench fall back too (full sign-off run on f86650d), so it was taken out.
   triode then read as a run that gave no value, which is not a miss of the row. The fit now holds
   such a parameter at the edge of its range and says so, and the comparison with the transistors
   shows the miss (err_fs_pct 1.5 to 4.1% with the slip, development runs at the three corners).
+
+- **CI over budget with the servo's analog parts.** The comparator (81 devices), the two trims (84
+  more in the replica) and six more shifters made every core operating point, reset and time
+  point dearer: an offset run went from 7.9 to 13.4 s at tt on an idle machine (ee9cc0d against
+  the first cut of this work), and mulloop from 28 to 165 s, all of it device evaluation at the
+  same time points. CI on 90472cb took 1472 s and 8511 CPU-seconds. The loop and psrr benches had
+  never used the nodeset table (twelve points of gmin stepping a run, 113 s a run), nor had the
+  model's core sweeps (93 s a corner) or the crossing rows of the stray, loop and psrr benches;
+  they now do, and take 15 to 30 s. main and wake stop their bench clock once ready has risen,
+  main's quiet time points may be 100 ns apart, the comparator's mismatch rows run at tt only,
+  and the offset bench takes codes 4 and 24 at each knee (code 14 was never its worst case). Each
+  change gave the same figures within a few parts in 10^4 at the corners run (development runs
+  named in the datasheet's simulation notes). KLU was tried for 7 to 15% less time and dropped,
+  because one servo_balance point did not converge with it.
