@@ -3,10 +3,10 @@ clibias servo_cmp: stray-null comparator alone, threshold, trim search and dead 
 .param cmx = {min(cm, vdd2 - 0.85)}
 .param tclk = 100n
 * The relaxed tolerances keep a run near 3 s and move a threshold by less than one decision
-* of the ramps. With the default solver a few mismatch samples stop with 'timestep too
-* small' while the latch regenerates. KLU and a 1 Tohm shunt on every node (1 pA at most,
-* against 10 nA trim units) carry them through.
-.options method = gear reltol = 1e-3 chgtol = 1e-13 rshunt = 1e12 klu
+* of the ramps. A 1 Tohm shunt on every node (1 pA at most, against 10 nA trim units) carries
+* the latch's regeneration through in every mismatch sample. KLU stopped with 'timestep too
+* small' at ibias at ff, -20 C and Vdd2 2.2 V.
+.options method = gear reltol = 1e-3 chgtol = 1e-13 rshunt = 1e12
 
 V1 vdd1 0 {vdd}
 V2 vdd2 0 {vdd2}

@@ -17,9 +17,15 @@ junction. Below that, 4 kohm of rppd carries a 1/200 copy of the DAC current, wh
 laser's 20 ohm series resistance. The copies are series stacks of ten segments at the units' 0.6 um
 length and sit inside the drawn mirror array.
 
-Unless another run is named, every figure on this page comes from the full sign-off run
-`signoff run signoff/clibias.toml -j 8` on commit 6db64c0 (2026-12-21, 15.4 minutes on 8 cores,
-103 CPU-minutes). The analog blocks are transistors from their schematics with estimated wire
+The characteristics table and the section on the stray-null servo come from the sign-off run
+inside CI on commit 8f40643 (.ci/run in a fresh clone, 2026-12-21; the whole of CI took 846 s on
+8 cores and 5087 CPU-seconds). Unless another run is named, the other tables on this page come
+from the full sign-off run `signoff run signoff/clibias.toml -j 8` on commit 6db64c0, before the
+servo's parts were added to the core, and were not run again. With the comparator off and both
+trims at zero, the locked rows moved little between the two runs: main_all from 0.41 to 0.42%,
+i_q from 1.68 to 1.70 mA (the reference's new 10 uA branch for the comparator), pm_reg from 64.7
+to 64.0 deg and psrr_vdd1 from -33.0 to -33.2 dB at ff_hot; the wake-up's peak and its error
+after ready moved by up to 0.3 points (table below), and the mismatch figures drew new samples. The analog blocks are transistors from their schematics with estimated wire
 loads, and the mirror array (dac_array) is simulated from the capacitance extraction of its layout.
 The model's figures come from the Verilog-A model, fitted in the same run.
 
@@ -105,25 +111,25 @@ not see the dip should change the code in power-down.
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | laser current change over Vdd2 2.2 to 2.7 V, core, worst code (%) | 0.23 | 0.28 | 0.23 | 3 |
-| same, whole circuit woken by the sequencer, worst code (%) | 0.30 | 0.41 | 0.26 | 3 |
-| Vdd1 rejection to laser current, worst DC to 10 MHz (dB re 1/V) | -33.9 | -34.0 | -33.0 | -30 |
-| Vdd1 rejection at 100 MHz (dB re 1/V) | -32.5 | -33.9 | -30.9 | -20 (stretch) |
-| Vz - vrep, mean and 3 sigma over 30 mismatch samples (mV) | -6.8 to 6.9 | -6.3 to 6.4 | -7.3 to 7.4 | within 25 |
-| regulator phase margin, worst of codes 4, 14, 24 and both knees (deg) | 67.5 | 69.7 | 64.7 | 45 |
-| wake-up to 1% of final, code 4 / 24 (us) | 1.51 / 1.63 | 1.60 / 1.69 | 1.55 / 1.61 | 2 |
-| laser current peak over final during wake-up, codes 4 and 24, both knees (%) | 0.68 | 0.39 | 1.25 | 5 |
-| laser current or Vz error from the rise of ready on, codes 4 and 24, both knees (%) | 0.51 | 0.63 | 0.53 | 1 |
-| replica npn Vce, largest through wake-up (V) | 1.00 | 1.10 | 0.88 | 1.6 |
-| every npn Vce (replica and reference), largest through wake-up, both knees (V) | 1.00 | 1.11 | 0.89 | 1.6 |
+| same, whole circuit woken by the sequencer, worst code (%) | 0.31 | 0.42 | 0.27 | 3 |
+| Vdd1 rejection to laser current, worst DC to 10 MHz (dB re 1/V) | -34.2 | -34.3 | -33.2 | -30 |
+| Vdd1 rejection at 100 MHz (dB re 1/V) | -32.5 | -33.9 | -31.0 | -20 (stretch) |
+| Vz - vrep, mean and 3 sigma over 30 mismatch samples (mV) | -5.8 to 5.2 | -5.5 to 4.9 | -6.2 to 5.5 | within 25 |
+| regulator phase margin, worst of codes 4, 14, 24 and both knees (deg) | 66.9 | 69.1 | 64.0 | 45 |
+| wake-up to 1% of final, code 4 / 24 (us) | 1.51 / 1.63 | 1.61 / 1.69 | 1.48 / 1.62 | 2 |
+| laser current peak over final during wake-up, codes 4 and 24, both knees (%) | 0.69 | 0.30 | 0.98 | 5 |
+| laser current or Vz error from the rise of ready on, codes 4 and 24, both knees (%) | 0.45 | 0.75 | 0.73 | 1 |
+| replica npn Vce, largest through wake-up (V) | 1.00 | 1.10 | 0.87 | 1.6 |
+| every npn Vce (replica and reference), largest through wake-up, both knees (V) | 1.00 | 1.10 | 0.88 | 1.6 |
 | settling to 1% after a code change while ready, both knees (us) | 0.24 | 0.27 | 0.25 | 1 |
 | laser current outside the two codes' currents during a code change, both knees (%) | 85 | 82 | 86 | 5 (open) |
 | DAC current at 0.66 V over 1.7 V (%) | 99.44 | 99.46 | 99.39 | at least 99 |
-| reference start to 5% (us) | 0.25 | 0.29 | 0.22 | 1 |
+| reference start to 5% (us) | 0.27 | 0.31 | 0.23 | 1 |
 | M0 current at the class-A sink's balance, codes 4, 14, 24, both knees (mA) | 1.01 | 0.59 | 1.32 | at least 0.2 |
 | CTAT loop overshoot for a small step (%) | 1.13 | 0.57 | 1.31 | 23 |
 | replica multiplier overshoot for a small step (%) | 0.009 | 0.002 | 0.000 | 23 |
-| power-down current of Vdd1 and Vdd2, laser attached (uA) | | | 0.28 | 5 |
-| quiescent current at code 24, laser excluded (mA) | 1.68 | | | 2 |
+| power-down current of Vdd1 and Vdd2, laser attached (uA) |  |  | 0.28 | 5 |
+| quiescent current at code 24, laser excluded (mA) | 1.70 |  |  | 2 |
 | Verilog-A model against the transistors over Vdd2 (% of 12 mA) | 0.034 | 0.031 | 0.041 | 0.5 |
 
 The quiescent figure is the larger of the two knees and leaves out the vddl current, because the
@@ -134,8 +140,12 @@ probe; a second-order loop with 45 degrees of margin overshoots by about 23%. Th
 excursion is the open row (see Programming).
 
 Under mismatch (30 samples each, same run) the laser current change over Vdd2 stays between 0.21
-and 0.26% at tt, and M0's current at the sink's balance at ss_cold stays between 0.36 and
-0.67 mA.
+and 0.26% at tt, and M0's current at the sink's balance at ss_cold stays between 0.40 and
+0.64 mA. Mismatch is drawn for each device instance in netlist order, so the comparator and trims
+added to the core drew every sample afresh: the mismatch figures moved by sampling alone (vz_offset
+at ff_hot from -7.3 to 7.4 mV to -6.2 to 5.5 mV), and the offset bench takes codes 4 and 24 at
+each knee, the ends of Vz's common mode (code 14 was never the worst in 90 runs with it, CI run of
+90472cb).
 
 ## Laser current and the stray current
 
@@ -195,13 +205,21 @@ balance right at every code between.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-CMP_ROWS
-| knee trim step, least to largest over every carry (mV) | KNEE_STEP | 0.3 to 0.6 |
-| knee trim range, the smaller sign (mV) | KNEE_RANGE | at least 80 |
-| slope trim step, least to largest (% of the 20 ohm term) | SLOPE_STEP | at most 0.5, above 0 |
-| slope trim range, the smaller sign (%) | SLOPE_RANGE | at least 35 |
-| replica shift with both trims at zero, signs flipped (uV) | ZERO_SHIFT | 10 |
-BAL_ROWS
+| comparator threshold after its offset trim, mean and 3 sigma over 30 samples (mV) | -0.13 to 0.05 | -0.11 to 0.03 | -0.11 to 0.03 | within 0.3 |
+| comparator dead band after the trim, mean plus 3 sigma (mV) | 0.093 | 0.123 | 0.099 | 0.3 |
+| comparator raw offset, sigma over 30 samples (mV) | 0.51 | 0.49 | 0.55 | a quarter of the trim's range |
+| offset-trim step, largest met by the search (mV) | 0.072 | 0.063 | 0.084 | 0.15 |
+| offset-trim range, least of 30 samples, the smaller sign (mV) | 3.14 | 2.71 | 3.77 | at least 2.7 |
+| comparator threshold after its trim at common mode 0.55 V and at its top (mV) | -0.05 | -0.03 | -0.01 | within 0.3 |
+| comparator vdd2 current, enabled and clocked / disabled | 30.7 uA / 2 pA | 29.4 uA / 0.02 pA | 30.9 uA / 0.37 nA | 35 uA / 10 nA |
+| knee trim step, least to largest over every carry (mV) | 0.47 to 0.49 | 0.49 to 0.51 | 0.44 to 0.46 | 0.3 to 0.6 |
+| knee trim range, the smaller sign (mV) | 120.7 | 125.5 | 112.7 | at least 80 |
+| slope trim step, least to largest (% of the 20 ohm term) | 0.38 to 0.39 | 0.37 to 0.38 | 0.38 to 0.40 | at most 0.5, at least 0.05 |
+| slope trim range, the smaller sign (%) | 48.3 | 46.8 | 48.6 | at least 35 |
+| replica shift with both trims at zero, signs flipped (uV) | 0.01 | 0.001 | 2.0 | 10 |
+| stray current at the balance, worst of codes 4, 14 and 24 and both knees (% of the code's current) | 0.40 | 0.36 | 0.59 | 1 |
+| M0's least current at the balance (mA) | 1.03 | 0.91 | 1.16 | at least 0.2 |
+| trims at the balance, knee 1.0 V laser / knee 1.3 V laser (knee, slope) | -96, -36 / 69, 70 | -163, -61 / -145, 37 | -12, -9 / 23, 109 | 255, 127 |
 
 The comparator's figures come from its bench alone, its inputs from bench sources; the residual
 and dead band are the mean plus and minus three sigma over 30 mismatch samples at common mode
@@ -211,7 +229,10 @@ codes 4 and 24 and both knees. The balance rows come from the core with bench la
 in knee, 20% in series resistance and 0.5 mV/K in tempco, one at each knee (the one that pulls the
 trims furthest), pulled in to the edge of the lasers served where needed; both trims are stepped
 by operating points to the balance at codes 4 and 24, and the stray current is judged there and
-at code 14. BAL_NOTE
+at code 14.  The worst stray
+current is at code 14, between the two calibration codes, where the laser's logarithmic term
+leaves a few tenths of a millivolt that a straight line through codes 4 and 24 misses. The
+search took two to three Newton steps at each laser.
 
 With the trims at full positive scale, Vlr moves by up to 3.5 mV over Vdd2 at tt (5.1 mV at
 ss_cold, knee 1.3 V, code 24), against 0.8 mV with the trims at zero. The servo's tracking takes

@@ -231,7 +231,10 @@ corner (schematic blocks, the array extracted), unless a CI run is named.
 - **A clock edge stepped over.** ngspice dropped the breakpoint at the end of a pulse edge, from
   rounding in its period arithmetic. The bench's ramp corners sit 1 ns before each clock edge.
 - **Timestep too small at ibias** in one or two of 30 samples. 1 pF on the bias pin, KLU and a
-  1 Tohm shunt on every node in the bench removed it.
+  1 Tohm shunt on every node in the bench removed it. KLU then stopped the same way at two
+  crossings (ff, -20 C, Vdd2 2.2 V, both Vdd1; make crossings during this work), and without it
+  the 90 samples and both crossings run (development runs of signoff sim), so the bench uses the
+  default solver.
 - **Thresholds quantised to 0.01 mV.** `$&` keeps six digits, so the bench drives the difference
   from its own small-valued source and keeps its state in the const plot; it destroys each plot
   after use, since dozens of kept plots slowed the control language tenfold.
@@ -385,8 +388,11 @@ refloop bench fall back too (full sign-off run on f86650d), so it was taken out.
   never used the nodeset table (twelve points of gmin stepping a run, 113 s a run), nor had the
   model's core sweeps (93 s a corner) or the crossing rows of the stray, loop and psrr benches;
   they now do, and take 15 to 30 s. main and wake stop their bench clock once ready has risen,
-  main's quiet time points may be 100 ns apart, the comparator's mismatch rows run at tt only,
-  and the offset bench takes codes 4 and 24 at each knee (code 14 was never its worst case). Each
+  main's quiet time points may be 100 ns apart, and the offset bench takes codes 4 and 24 at
+  each knee (code 14 was never its worst case). CI on 8f40643 then took 846 s and 5087
+  CPU-seconds (1.41 CPU-hours) on a quiet machine. The run on 90472cb had development runs beside
+  it on the same cores, which stretch every process's CPU time, so its 8511 CPU-seconds overstate
+  the cost; CI's time is judged from the quiet run. Each
   change gave the same figures within a few parts in 10^4 at the corners run (development runs
   named in the datasheet's simulation notes). KLU was tried for 7 to 15% less time and dropped,
   because one servo_balance point did not converge with it.
