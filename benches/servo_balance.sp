@@ -2,8 +2,11 @@ clibias servo_balance: both servo trims stepped by operating points to the balan
 .include $ROOT/ip/clibias_core.spice
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/core_drive.spice
+.include $ROOT/benches/lib/nodesets.spice
 .include $ROOT/benches/lib/nodesets_servo.spice
 * vknee names the code's knee, which picks the nodesets; the laser itself is lknee, rs and tc.
+* The core's table starts a point that the servo's own table does not hold, such as one at a
+* crossing of the corners, from the nominal laser's point there.
 * lasers = 0 runs one laser at each knee, the one that pulls the trims furthest from zero there;
 * lasers = 1 runs all four at both knees. write_ops = 1 writes the points at zero trim and at the
 * trims found as raw files, for make nodesets, leaving out any that did not converge.

@@ -177,7 +177,7 @@ Other targets, all outside CI:
 | `make model-fit` | fits the Verilog-A model at tt and compares it with the transistors, into build/model |
 | `make dac-linearity` | fits the model at the three corners and tabulates the DAC's linearity from its bit weights |
 | `make sweep-rejection` | runs the rejection at every code and both knees at the three corners (about 60 CPU-minutes on 6 cores in the run on 4503dde) |
-| `make crossings` | runs each block's shortest bench, and the codestep and wake benches, at the crossings of the corners (about 200 CPU-minutes in the run on 49473dd, before codestep and wake were added; those two took about 47 CPU-minutes more in the run on 89c775d) and writes build/crossings/table.md |
+| `make crossings` | runs each block's shortest bench, and the codestep, wake and servo benches, at the crossings of the corners (about 200 CPU-minutes in the run on 49473dd, before codestep and wake were added; those two took about 47 CPU-minutes more in the run on 89c775d) and writes build/crossings/table.md |
 | `make flow` | runs the sequencer through the stock OpenROAD flow and writes its routed netlist |
 | `make sim-cells` | wakes the whole circuit once at tt, code 24, with the routed sequencer as the kit's transistor-level cells |
 | `make plots` | remakes the plots in doc/img |

@@ -352,6 +352,48 @@ everywhere, as at the locked corners (see Programming).
 | ss_wcs | 85 | 2.625 | 2.2 | 0.1052 | 0.1912 | 1.584 |
 | ss_wcs | 85 | 2.625 | 2.7 | 0.1089 | 0.2479 | 1.598 |
 
+The servo's benches ran at the same 24 crossings after the servo's parts were added (`make
+crossings` on the tree of 16d0588, servo_cmp and trims only, schematic): every figure is met.
+
+| Corner | Temp (C) | Vdd1 (V) | Vdd2 (V) | servo_cmp.residual_mv | servo_cmp.deadband_mv | servo_cmp.step_mv | trims.knee_step_min_mv | trims.knee_step_max_mv | trims.knee_range_mv | trims.slope_step_max_pct | trims.slope_range_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | | | | -0.3 to 0.3 mV | at most 0.3 mV | at most 0.15 mV | at least 0.3 mV | at most 0.6 mV | at least 80 mV | at most 0.5 % | at least 35 % |
+| worst | | | | 0.0167 | 0.1045 | 0.06709 | 0.4063 | 0.5611 | 103.6 | 0.403 | 46.73 |
+| ff_bcs | -20 | 2.375 | 2.2 | 0.003257 | 0.009502 | 0.0405 | 0.4278 | 0.4469 | 109.3 | 0.397 | 48.81 |
+| ff_bcs | -20 | 2.375 | 2.7 | 0.001678 | 0.008045 | 0.04042 | 0.4314 | 0.4525 | 110.1 | 0.403 | 49.15 |
+| ff_bcs | -20 | 2.625 | 2.2 | 0.003257 | 0.009502 | 0.0405 | 0.4273 | 0.4464 | 109.2 | 0.3965 | 48.75 |
+| ff_bcs | -20 | 2.625 | 2.7 | 0.001678 | 0.008045 | 0.04041 | 0.4308 | 0.4519 | 110 | 0.4025 | 49.08 |
+| ff_wcs | -20 | 2.375 | 2.2 | -0.01038 | 0.03886 | 0.04059 | 0.5177 | 0.5429 | 132.2 | 0.3958 | 48.53 |
+| ff_wcs | -20 | 2.375 | 2.7 | 0.005407 | 0.07257 | 0.04051 | 0.5243 | 0.5491 | 133.8 | 0.402 | 49.17 |
+| ff_wcs | -20 | 2.625 | 2.2 | -0.01038 | 0.03886 | 0.04059 | 0.5171 | 0.5422 | 132.1 | 0.3952 | 48.46 |
+| ff_wcs | -20 | 2.625 | 2.7 | 0.005408 | 0.07257 | 0.04051 | 0.5236 | 0.5484 | 133.7 | 0.4015 | 49.1 |
+| ff_wcs | 85 | 2.375 | 2.2 | -0.002546 | 0.0436 | 0.06605 | 0.5349 | 0.5562 | 136.6 | 0.3959 | 48.71 |
+| ff_wcs | 85 | 2.375 | 2.7 | -0.003684 | 0.04258 | 0.06576 | 0.5367 | 0.5611 | 137 | 0.3999 | 48.8 |
+| ff_wcs | 85 | 2.625 | 2.2 | -0.002546 | 0.04361 | 0.06605 | 0.5341 | 0.5553 | 136.3 | 0.3951 | 48.62 |
+| ff_wcs | 85 | 2.625 | 2.7 | -0.003684 | 0.04259 | 0.06576 | 0.5359 | 0.5602 | 136.8 | 0.3991 | 48.7 |
+| ss_bcs | -20 | 2.375 | 2.2 | -0.01049 | 0.0578 | 0.04465 | 0.4069 | 0.4233 | 103.8 | 0.3816 | 47.05 |
+| ss_bcs | -20 | 2.375 | 2.7 | -0.0132 | 0.05439 | 0.04446 | 0.4111 | 0.4291 | 104.9 | 0.3874 | 47.52 |
+| ss_bcs | -20 | 2.625 | 2.2 | -0.01049 | 0.0578 | 0.04465 | 0.4063 | 0.4227 | 103.6 | 0.381 | 46.97 |
+| ss_bcs | -20 | 2.625 | 2.7 | -0.0132 | 0.05439 | 0.04446 | 0.4105 | 0.4285 | 104.8 | 0.3868 | 47.45 |
+| ss_bcs | 85 | 2.375 | 2.2 | 0.0167 | 0.1045 | 0.06699 | 0.4225 | 0.4381 | 107.8 | 0.3805 | 46.99 |
+| ss_bcs | 85 | 2.375 | 2.7 | -0.005846 | 0.06068 | 0.06669 | 0.4243 | 0.4428 | 108.3 | 0.3843 | 46.98 |
+| ss_bcs | 85 | 2.625 | 2.2 | 0.0167 | 0.1045 | 0.06699 | 0.4217 | 0.4373 | 107.6 | 0.3797 | 46.88 |
+| ss_bcs | 85 | 2.625 | 2.7 | -0.005846 | 0.06068 | 0.06669 | 0.4235 | 0.4421 | 108.1 | 0.3835 | 46.87 |
+| ss_wcs | 85 | 2.375 | 2.2 | 0.005456 | 0.04753 | 0.06709 | 0.512 | 0.5312 | 130.7 | 0.3798 | 46.83 |
+| ss_wcs | 85 | 2.375 | 2.7 | 0.003718 | 0.04549 | 0.06679 | 0.5148 | 0.5366 | 131.4 | 0.3837 | 47.07 |
+| ss_wcs | 85 | 2.625 | 2.2 | 0.005456 | 0.04753 | 0.06709 | 0.5111 | 0.5302 | 130.5 | 0.379 | 46.73 |
+| ss_wcs | 85 | 2.625 | 2.7 | 0.003718 | 0.04549 | 0.06679 | 0.5139 | 0.5356 | 131.2 | 0.3829 | 46.96 |
+
+servo_balance ran at the conditions of the crossing rows, -20 and 85 C with Vdd2 at either end at
+each locked corner's process, Vdd1 and passives (`signoff sim` with `--at temp=-20,85 --at
+vdd2=2.2,2.7` on the tree of 16d0588). Eleven of the twelve meet the rows: stray current 0.33 to
+0.59% of the code's current, M0 at least 0.90 mA. At ff, -20 C and Vdd2 2.2 V the operating point
+of the low-knee laser at code 24 with both trims at zero does not converge, so that run gives no
+figure; the case is the row servo_balance_cross, on the pending list. `make servo-lasers`, all four
+spread lasers at both knees at the three corners (tree of 16d0588), meets both rows: stray current
+at most 0.59% and M0 at least 0.91 mA, with the trims reaching 165 of 255 knee steps and 109 of
+127 slope steps at most.
+
 ## Rejection at every code
 
 `make sweep-rejection` runs the psrr bench at every code from 4 to 24, both knees, at the three

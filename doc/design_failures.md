@@ -271,6 +271,15 @@ corner (schematic blocks, the array extracted), unless a CI run is named.
   of the servo bench now hold, for each laser and code, the point at zero trim and one at the trims
   found, and every trimmed point starts from the latter; make nodesets runs the bench twice, the
   second time from the first pass's table, and writes only points that converged.
+- **A zero-trim point that does not converge at one crossing.** At ff, -20 C and Vdd2 2.2 V
+  (both Vdd1), the knee-1.0 V laser at the low edge of its spread (0.96 V, 16 ohm, 1.5 mV/K)
+  sits far below the untrimmed replica; at code 4 V(vz) - V(cath) is -47 mV with M0 near
+  cut-off, and the point at code 24 fails gmin stepping, source stepping and the transient
+  operating point, so the run gives no figure (servo_balance at the twelve crossing-row
+  conditions, during this work). First attempt: the core's nodeset table included ahead of the
+  servo's, so that a point the servo's table does not hold starts from the nominal laser's
+  point; the other conditions kept their figures, and this one still failed. The case is kept as
+  the row servo_balance_cross and stands on the pending list.
 - **Newton steps from a clipped error.** Where the replica sits far from a laser at the edge of the
   lasers served, M0 cuts off at zero trim and V(vz) - V(cath) sticks near -52 mV (the sink's
   current times Rt), which says nothing of the trims. Broyden's update from such a step spoiled the
