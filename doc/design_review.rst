@@ -231,8 +231,9 @@ named in the last column were added or changed for these findings.
      - servo_balance bench at the three corners: lasers 40 mV either way in knee, 20% in series
        resistance and 0.5 mV/K in tempco, pulled into the lasers served, both trims stepped by
        operating points to the balance at codes 4 and 24 and judged at 4, 14 and 24, rows
-       servo_balance_stray and servo_balance_m0; all four lasers at both knees by make
-       servo-lasers outside CI
+       servo_balance_stray and servo_balance_m0; row servo_balance_cross at -20 C and Vdd2
+       2.2 V (open at ff: one operating point does not converge); all four lasers at both knees
+       by make servo-lasers outside CI
    * - R27
      - Swapping the comparator's inputs alone turns a 5 mV raw offset into a 5 mV dead band, in
        which every swap pair gives one decision each way and the count never moves.

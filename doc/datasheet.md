@@ -19,7 +19,9 @@ length and sit inside the drawn mirror array.
 
 The characteristics table and the section on the stray-null servo come from the sign-off run
 inside CI on commit 8f40643 (.ci/run in a fresh clone, 2026-12-21; the whole of CI took 846 s on
-8 cores and 5087 CPU-seconds). Unless another run is named, the other tables on this page come
+8 cores and 5087 CPU-seconds). The comparator's rows come from the CI run of f388f61 (779 s,
+4429 CPU-seconds), whose comparator bench uses the default solver; every other figure of that run
+is the same as in the run of 8f40643. Unless another run is named, the other tables on this page come
 from the full sign-off run `signoff run signoff/clibias.toml -j 8` on commit 6db64c0, before the
 servo's parts were added to the core, and were not run again. With the comparator off and both
 trims at zero, the locked rows moved little between the two runs: main_all from 0.41 to 0.42%,
@@ -206,7 +208,7 @@ balance right at every code between.
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | comparator threshold after its offset trim, mean and 3 sigma over 30 samples (mV) | -0.13 to 0.05 | -0.11 to 0.03 | -0.11 to 0.03 | within 0.3 |
-| comparator dead band after the trim, mean plus 3 sigma (mV) | 0.093 | 0.123 | 0.099 | 0.3 |
+| comparator dead band after the trim, mean plus 3 sigma (mV) | 0.093 | 0.125 | 0.099 | 0.3 |
 | comparator raw offset, sigma over 30 samples (mV) | 0.51 | 0.49 | 0.55 | a quarter of the trim's range |
 | offset-trim step, largest met by the search (mV) | 0.072 | 0.063 | 0.084 | 0.15 |
 | offset-trim range, least of 30 samples, the smaller sign (mV) | 3.14 | 2.71 | 3.77 | at least 2.7 |
