@@ -488,12 +488,15 @@ while phase < 2
   let const.phase = phase + 1
 end
 
-* current with the comparator disabled, without the shunts' own 0.2 nA
+* current with the comparator disabled and the clock running, from a transient, without the
+* shunts' own 0.2 nA
 option rshunt = 1e30
 alter Ven dc = 0
 alter Venb dc = $&supply
-op
-let const.ioff = -1e9 * i(V2)
+tran 1n 500n
+meas tran i_off avg i(V2) from = 200n to = 500n
+let const.ioff = -1e9 * i_off
+destroy all
 
 * trim steps on both sides of the chosen code and at the middle carry of each sign
 let step_low = th_chosen - th_below

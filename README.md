@@ -184,7 +184,7 @@ Other targets, all outside CI:
 | `make flow` | runs the sequencer through the stock OpenROAD flow and writes its routed netlist |
 | `make sim-cells` | wakes the whole circuit once at tt, code 24, with the routed sequencer as the kit's transistor-level cells |
 | `make plots` | remakes the plots in doc/img |
-| `make nodesets` | writes benches/lib/nodesets.spice, the starting points of the core benches' operating points, from nominal runs at the three corners and at the crossings that the project's rows run, and benches/lib/nodesets_servo.spice, the points of servo_balance's search (about 50 CPU-minutes in its run during this work, most of it the servo bench's cold first pass); run it after a change in the core |
+| `make nodesets` | writes benches/lib/nodesets.spice, the starting points of the core benches' operating points, from nominal runs at the three corners and at the crossings that the project's rows run, and benches/lib/nodesets_servo.spice, the points of servo_balance's search (most of its time is the servo bench's cold first pass); run it after a change in the core |
 | `make servo-lasers` | runs servo_balance with all four spread lasers at both knees at the three corners |
 
 The results table is written by `python3 tools/results_table.py

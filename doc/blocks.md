@@ -68,7 +68,7 @@ positive code sources the current into copy a's node and sinks the same from vre
 the multiplier see only the mismatch of the two. The slope trim takes 1/256 of the copy current
 a step and passes it through R_ir, sourcing it into low and sinking it from copy a's node for a
 positive code (the reverse for a negative one), so the multiplier's own current moves by 0.3% at
-most over the whole range. Both trims are binary units switched at vss, each with its own lgood
+most over the whole range (trims bench, mult_shift_pct, schematic). Both trims are binary units switched at vss, each with its own lgood
 switch, cascoded into a PMOS diode on vdd2 whose gate the sign steers to one of two output pairs.
 No switch carries a trim current or sits in the string, and at zero magnitude no trim current
 flows.
@@ -119,7 +119,8 @@ The stray-null servo's comparator. Each input passes 100 kohm of rppd into 3.75 
 (about 0.5 us with the pair's gates), then transmission gates that swap the two, then three
 PMOS stages hung from vdd2 (a 400 um by 1 um pair at 8 uA a side, offset sigma about 0.5 mV, and
 two 2 uA stages), a PMOS-input StrongARM latch clocked by clk_b, and a holding latch on vddl that
-keeps the decision until the next one. About 27 uA from vdd2 while enabled, none while disabled.
+keeps the decision until the next one. About 27 uA from vdd2 while enabled (30 uA clocked) and a
+few nA while disabled (servo_cmp bench, CI run named in the datasheet, schematic).
 
 `.subckt servo_cmp vdd2 vddl vss lgood ibias en en_b clk clk_b swap swap_b offset0 offset1 offset2 offset3 offset4 offset5 offset_sign offset_sign_b vz cath decision`
 
@@ -138,7 +139,8 @@ keeps the decision until the next one. About 27 uA from vdd2 while enabled, none
 The threshold is V(vz) - V(cath) at which the decision changes, with swap low. The offset trim
 sinks binary units of about 10 nA from one side of the first stage, a fixed share of the tails'
 current, so a step is a fixed multiple of the pair's n kT/q: 0.045, 0.052 and 0.065 mV at ss_cold,
-tt and ff_hot, about 3 mV at full scale.
+tt and ff_hot, about 3 mV at full scale (servo_cmp bench, nominal, schematic, in development runs
+during this work; the CI figures are in the datasheet).
 
 ## lshift and lgood
 

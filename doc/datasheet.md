@@ -20,8 +20,10 @@ length and sit inside the drawn mirror array.
 The characteristics table and the section on the stray-null servo come from the sign-off run
 inside CI on commit 8f40643 (.ci/run in a fresh clone, 2026-12-21; the whole of CI took 846 s on
 8 cores and 5087 CPU-seconds). The comparator's rows come from the CI run of f388f61 (779 s,
-4429 CPU-seconds), whose comparator bench uses the default solver; every other figure of that run
-is the same as in the run of 8f40643. Unless another run is named, the other tables on this page come
+4429 CPU-seconds), whose comparator bench uses the default solver, except its disabled current,
+which comes from the transient of the final commit's bench (development run of signoff sim on
+the three corners); every other figure of the run of f388f61 is the same as in the run of
+8f40643. Unless another run is named, the other tables on this page come
 from the full sign-off run `signoff run signoff/clibias.toml -j 8` on commit 6db64c0, before the
 servo's parts were added to the core, and were not run again. With the comparator off and both
 trims at zero, the locked rows moved little between the two runs: main_all from 0.41 to 0.42%,
@@ -213,7 +215,7 @@ balance right at every code between.
 | offset-trim step, largest met by the search (mV) | 0.072 | 0.063 | 0.084 | 0.15 |
 | offset-trim range, least of 30 samples, the smaller sign (mV) | 3.14 | 2.71 | 3.77 | at least 2.7 |
 | comparator threshold after its trim at common mode 0.55 V and at its top (mV) | -0.05 | -0.03 | -0.01 | within 0.3 |
-| comparator vdd2 current, enabled and clocked / disabled | 30.7 uA / 2 pA | 29.4 uA / 0.02 pA | 30.9 uA / 0.37 nA | 35 uA / 10 nA |
+| comparator vdd2 current, enabled and clocked / disabled with the clock running (transients) | 30.7 uA / 3.2 nA | 29.4 uA / 2.6 nA | 30.9 uA / 4.2 nA | 35 uA / 10 nA |
 | knee trim step, least to largest over every carry (mV) | 0.47 to 0.49 | 0.49 to 0.51 | 0.44 to 0.46 | 0.3 to 0.6 |
 | knee trim range, the smaller sign (mV) | 120.7 | 125.5 | 112.7 | at least 80 |
 | slope trim step, least to largest (% of the 20 ohm term) | 0.38 to 0.39 | 0.37 to 0.38 | 0.38 to 0.40 | at most 0.5, at least 0.05 |
@@ -237,8 +239,10 @@ leaves a few tenths of a millivolt that a straight line through codes 4 and 24 m
 search took two to three Newton steps at each laser.
 
 With the trims at full positive scale, Vlr moves by up to 3.5 mV over Vdd2 at tt (5.1 mV at
-ss_cold, knee 1.3 V, code 24), against 0.8 mV with the trims at zero. The servo's tracking takes
-that out in use; with the servo off the trims are zero and nothing moves.
+ss_cold, knee 1.3 V, code 24), against 0.8 mV with the trims at zero (development runs of the
+replica alone with its copies from bench sources, schematic). The servo's tracking is meant to take
+that out, but its logic is not built and no run shows it yet; with the servo off the trims are
+zero and nothing moves.
 
 ## Crossings of the corners
 
@@ -590,7 +594,7 @@ Vdd2, code and knee, at the three corners and at the crossings that the project'
 (benches/lib/nodesets.spice, written by make nodesets from benches/nodesets.sp). servo_balance
 has its own table of the points its search visits (benches/lib/nodesets_servo.spice, from the same
 bench with write_ops = 1), because every operating point at a new trim setting otherwise takes
-15 to 20 s of gmin stepping. A nodeset only
+15 to 20 s of gmin stepping (development runs at tt during this work, schematic). A nodeset only
 starts Newton's method; the answer is the circuit's own, and the figures are the same to six
 digits as from a cold start (every row's value in the CI runs of f31c3c0 and 1fb0292 compared).
 Without it every operating point takes about 2,000 iterations of gmin stepping, slowed by the

@@ -246,8 +246,8 @@ corner (schematic blocks, the array extracted), unless a CI run is named.
 - **The trims moved with Vdd2.** 2 um units change about 11% a volt in weak inversion, so full
   trims moved Vlr by up to 18 mV over Vdd2. A cascode on each array and 16 um NMOS for the
   reference and sinks bring it to 3.5 mV at tt (5.1 mV at ss_cold, vlr 60, code 24, both trims at
-  full positive scale). The residual is carried by the servo's tracking; with the trims at zero
-  nothing moves.
+  full positive scale). The servo's tracking is meant to take out the residual once its logic is
+  built; with the trims at zero nothing moves.
 - **Positive and negative trim paths unequal.** With 2 um output mirrors the positive path's gain
   was 18% above the negative one and the multiplier's current moved by 2%. Longer mirrors bring
   that to 0.2 to 0.3%.
