@@ -265,3 +265,9 @@ named in the last column were added or changed for these findings.
        knee_trim_step_max, slope_trim_step_min, slope_trim_step_max and trims_zero; every locked
        row judged with both trims at zero; the planted fault replica_knee_sign_swapped, aimed at
        knee_trim_step_min
+   * - R32
+     - The documents named no bench laser, claimed ready's 1% at every crossing, 28 uA on vddl and
+       a current steady under any Vdd2, and gave no supply order.
+     - misleads users
+     - narrowed to what runs show
+     - pending items ready-settled-cross, soft-junction-laser

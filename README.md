@@ -6,9 +6,9 @@ back-termination node Vz at Vdd2 minus the voltage of a Vbe-multiplier replica. 
 to the laser's knee and adds the laser's 20 ohm drop from a 1/200 copy of the DAC current, so Vz
 sits near the cathode voltage at every code, the 50 ohm termination carries only the stray current
 that the replica's error drives (up to 0.74 mA at ff_hot, code 24, in the stray bench of the
-sign-off run named below), and the laser current stays put whatever its anode supply Vdd2 does. This
-is the pseudo-balanced regulator of "SiGe Driver Circuit for Short-Reach Applications and Beyond"
-(Section III-B) with a current-tracking replica. The replica's knee code is a string of
+sign-off run named below), and the laser current stays put while its anode supply Vdd2 moves
+slowly. This is the pseudo-balanced regulator of "SiGe Driver Circuit for Short-Reach Applications
+and Beyond" (Section III-B) with a current-tracking replica. The replica's knee code is a string of
 temperature-flat steps in series with a fixed multiplier that falls about 2 mV/K like the laser, so
 it tracks the laser at every knee. For lasers that differ from the bench laser, the core also
 carries the analog half of a stray-null servo: a clocked comparator across the termination and two
@@ -47,13 +47,17 @@ circuit (ilaser_vdd2 among them) is judged with the extracted array. The other b
 with estimated wire loads. model_fit compares the fitted Verilog-A model with those transistors. The
 array's own configuration (signoff/dac_array.toml) adds DRC, LVS and the row array_ratio on the
 array alone, and ends SIGNOFF PASS. signoff/pending also holds the FFE tail DACs, which the
-specification leaves to later work. The stray-null servo's analog parts (servo_cmp and the replica's
-two trims) are built and judged by the servo_cmp, trims and servo_balance benches; every other row
+specification leaves to later work, and a laser with a softer junction than the bench laser, with
+which the quiescent current and the wake-up miss their limits (development runs, no bench; the
+datasheet describes the bench laser). The stray-null servo's analog parts (servo_cmp and the
+replica's two trims) are built and judged by the servo_cmp, trims and servo_balance benches; every other row
 is judged with the comparator off and both trims at zero, as the macro holds them until the servo's
 logic is built. Outside CI, `make crossings` runs each block's shortest bench at the crossings of
 the corners, where every figure holds but the code step's excursion and one servo balance (row
-servo_balance_cross, pending), and `make sweep-rejection` runs the rejection at every code. The
-datasheet (doc/datasheet.md) has the figures at each corner, at the crossings and at every code.
+servo_balance_cross, pending). Its wake-up runs predate the replica's RC release, and with the
+present circuit ready's 1% fails with slow transistors at 85 C (development runs, pending). `make
+sweep-rejection` runs the rejection at every code. The datasheet (doc/datasheet.md) has the figures
+at each corner, at the crossings and at every code.
 
 The whole-circuit benches (main, wake, pd and iq) run the synthesised sequencer netlist through
 ngspice's d_cosim in Icarus. The analog blocks and level shifters are transistors in every bench.
@@ -137,16 +141,20 @@ Run: the CI run of f388f61 (.ci/run in a fresh clone, 2026-12-21).
 | pd | 1.2 V input | | power-down, active high, asynchronous |
 | code[4:0] | 1.2 V input | 4 to 24 | DAC code, 0.5 mA a step |
 | vlr[5:0] | 1.2 V input | 0 to 63 | replica knee, 1.000 V + 5 mV a step at 27 C |
-| ready | 1.2 V output | | high once the laser current and Vz are within 1% of final (1.81 us after release) |
+| ready | 1.2 V output | | rises a fixed 1.81 us after release. At the sign-off corners the laser current and Vz are then within 1% of final, while with slow transistors at 85 C they can still be just over 1% away |
 
 Program vlr once to the laser's knee at 27 C (the voltage at 6 mA less 20 ohm times 6 mA), set code,
-and release pd with the clock running. The sequencer enables the reference, the mirror with its bits
-(half the code at first) and then the regulator, steps to the full code 0.4 us later, and raises
-ready 1.81 us after release (wake bench, sign-off run named above). A code outside 4 to 24 drives
-the nearer end. A new code while ready reaches the DAC on the second clock edge and settles to 1%
-within 0.27 us, but a change that switches groups off and on together (15 to 16, 4 to 24) dips the
-laser current for up to 0.17 us (codestep bench; the datasheet's Programming section names the
-runs). code and vlr must be launched from clk, or changed in power-down.
+and release pd with the clock running once vdd1 and vdd2 are within their ranges. ready counts
+clock edges from the release and does not watch the current, so a release before the supplies are
+up leaves ready high long before the current has settled. The sequencer enables the reference, the
+mirror with its bits (half the code at first) and then the regulator, steps to the full code
+0.4 us later, and raises ready 1.81 us after release (wake bench, sign-off run named above). Every
+figure here is taken with the bench laser of benches/lib/laser.spice as the load, whose junction
+the datasheet describes. A code outside 4 to 24 drives the nearer end. A new code while ready
+reaches the DAC on the second clock edge and settles to 1% within 0.27 us, but a change that
+switches groups off and on together (15 to 16, 4 to 24) dips the laser current for up to 0.17 us
+(codestep bench; the datasheet's Programming section names the runs). code and vlr must be
+launched from clk, or changed in power-down.
 
 ## Tools
 

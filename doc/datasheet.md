@@ -1,7 +1,7 @@
 # clibias datasheet
 
 clibias sets the DC current of a VCSEL from its cathode and holds it while the laser's anode
-supply Vdd2 moves. A 5-bit mirror DAC sinks 0.5 mA a step from the cathode pin. A series
+supply Vdd2 moves slowly. A 5-bit mirror DAC sinks 0.5 mA a step from the cathode pin. A series
 regulator drives the back-termination node Vz, which reaches the cathode through a 50 ohm rppd
 resistor (Rt), to Vdd2 minus the voltage of a replica of the laser. With Vz equal to the cathode
 voltage, Rt carries no current and the laser receives the whole DAC current. Because the replica
@@ -33,6 +33,15 @@ after ready moved by up to 0.3 points (table below), and the mismatch figures dr
 loads, and the mirror array (dac_array) is simulated from the capacitance extraction of its layout.
 The model's figures come from the Verilog-A model, fitted in the same run.
 
+Every figure on this page is taken with the bench laser (benches/lib/laser.spice), an exponential
+junction of ideality 0.2 that carries 6 mA at its knee at 27 C and falls 2 mV/K, with 20 ohm in
+series and 1 pF across the junction. The replica is a knee plus a linear 20 ohm term, so it
+matches only a junction that sharp. A laser with a softer junction, such as a plain diode of
+ideality 1, draws a stray current through Rt, with which the quiescent current at tt and code 24
+exceeds 2 mA, the wake-up's last step at code 4 overshoots by several percent, and with slow
+transistors at 85 C the wake-up takes longer than 2 us (development runs, which no bench of the
+project repeats; the case stands on the pending list).
+
 ## Ports
 
 | port | kind | range | use |
@@ -47,7 +56,7 @@ The model's figures come from the Verilog-A model, fitted in the same run.
 | pd | 1.2 V input | | power-down, active high, asynchronous |
 | code[4:0] | 1.2 V input | 4 to 24 | DAC code |
 | vlr[5:0] | 1.2 V input | 0 to 63 | replica knee code |
-| ready | 1.2 V output | | high once the laser current and Vz are within 1% of final (1.81 us after release) |
+| ready | 1.2 V output | | rises a fixed 1.81 us after release. At the sign-off corners the laser current and Vz are then within 1% of final, while with slow transistors at 85 C they can still be just over 1% away |
 
 Vdd2 may lie above or below Vdd1. Every n-well on a vdd2-referenced node ties to vdd2, and the
 replica's switches are driven from level shifters on vdd2. While vddl is absent, lgood holds every
@@ -82,17 +91,24 @@ The corners used throughout are tt (2.5 V, Vdd2 2.5 V, vddl 1.2 V, 27 C), ss_col
 | vlr[5:0] | replica knee, 1.000 V + 5 mV x vlr at 27 C; program the laser's voltage at 6 mA less 120 mV |
 | pd | power-down, asserted asynchronously; its release is synchronised to clk |
 | rst_n | asynchronous reset of the sequencer |
-| ready | high once the laser current and Vz are within 1% of final |
+| ready | rises a fixed 1.81 us after the release of pd (see Ports) |
 
 On release of pd, the two-flop synchroniser enables the reference on the third clock edge, and
 counted waits then enable the mirror 22 cycles later (0.44 us), the regulator 26 cycles after
 that, and raise ready 40 cycles later, 1.81 us after release at 50 MHz. The mirror starts with
 half the code (code 24 starts at 6 mA), and the full code follows 20 cycles after the regulator's
 enable. The regulator's sink comes on and trims Vz onto the replica while the laser carries only
-half its current, so the last step approaches the final current from below (the peak over the
-final current is 1.25% at worst, at ff_hot, code 4 and the 1.0 V knee). Before the regulator is
-enabled, Vz floats on its decoupling at the cathode voltage. pd and rst_n clear every output at
-once, without waiting for a clock edge.
+half its current, so with the bench laser the last step approaches the final current from below.
+Its peak over the final current at the three sign-off corners is in the Characteristics table
+(0.98% at worst, ff_hot, code 4, 1.0 V knee). With slow transistors at 85 C the peak is larger and
+ready's 1% is not met (see Crossings of the corners). Before the regulator is enabled, Vz floats
+on its decoupling at the cathode voltage. pd and rst_n clear every output at once, without waiting
+for a clock edge.
+
+Release pd only once vdd1 and vdd2 are within their ranges. ready counts clock edges from the
+release and does not watch the current. If pd is released before the supplies are up, every
+enable is already high while they ramp, the mirror-gate filters are engaged from the start, and
+the laser current settles long after ready has risen.
 
 code[4:0] is registered as it comes, then clamped to 4..24 and registered again into the DAC
 bits, so a code below 4 sets code 4 and a code above 24 sets code 24, and a sample torn between
@@ -137,11 +153,18 @@ not see the dip should change the code in power-down.
 | Verilog-A model against the transistors over Vdd2 (% of 12 mA) | 0.034 | 0.031 | 0.041 | 0.5 |
 
 The quiescent figure is the larger of the two knees and leaves out the vddl current, because the
-sequencer runs in d_cosim in that bench. With the routed sequencer as the kit's transistor-level
-cells, vddl draws 28 uA at tt and code 24 once ready, with the 50 MHz clock running (make sim-cells,
-below). The two overshoot rows stand for the phase margin of loops that have no node for a loop
-probe; a second-order loop with 45 degrees of margin overshoots by about 23%. The code step's
-excursion is the open row (see Programming).
+sequencer runs in d_cosim in that bench. vddl's current with the present sequencer is not
+measured. It is set mostly by the clock (the clock tree and the flip-flops' clock stages), flows
+in power-down too while the clock runs, and is well above the 28 uA that the earlier, smaller
+sequencer drew (make sim-cells, see Sequencer). The two overshoot rows stand for the phase margin
+of loops that have no node for a loop probe; a second-order loop with 45 degrees of margin
+overshoots by about 23%. The code step's excursion is the open row (see Programming).
+
+Both rows on the change over Vdd2 compare settled currents. The core's figure is a DC sweep, and
+the whole circuit's takes the current 5 to 9 us after a 100 ns step of Vdd2. A step or ripple on
+Vdd2 reaches the laser current at once, because Rt and Cz hold the cathode side while the anode
+moves, and the current takes microseconds to settle (the mirror gate relaxing through its filter,
+design review R20). No figure is given for that excursion.
 
 Under mismatch (30 samples each, same run) the laser current change over Vdd2 stays between 0.21
 and 0.26% at tt, and M0's current at the sink's balance at ss_cold stays between 0.40 and
@@ -297,8 +320,11 @@ The code step and the wake-up were run at the same crossings after the in-use ch
 commit 89c775d, development runs, schematic with the extracted array). That commit's replica
 still had a dummy switch on its bias-filter bypass, which the RC release has since replaced (see
 the design-failure notes), and the wake-up crossings were not run again. Settling after a code
-change and every wake-up figure hold at every crossing. The code step's excursion misses
-everywhere, as at the locked corners (see Programming).
+change held at every crossing in that run. The present circuit does not hold ready's 1% there.
+With slow transistors, worst-case passives and 85 C, code 4 and the 1.3 V knee, the laser current
+can still be just over 1% from final when ready rises, though the wake-up stays within 2 us
+(development runs; no row names these conditions, and the case stands on the pending list). The
+code step's excursion misses everywhere, as at the locked corners (see Programming).
 
 | Corner | Temp (C) | Vdd1 (V) | Vdd2 (V) | codestep.settle_us | codestep.excursion_pct |
 |---|---|---|---|---|---|
@@ -459,10 +485,11 @@ path had 14.0 ns of slack, in a development run of the same script before the re
 filt and the soft start were added; neither was read again since.
 
 The whole circuit with the routed sequencer as the kit's transistor-level cells (ip/clibias.spice)
-wakes at tt and code 24 in 1.269 us, against 1.270 us with the sequencer in d_cosim, and draws
+wakes at tt and code 24 in 1.269 us, against 1.270 us with the sequencer in d_cosim, and drew
 28 uA from vddl once ready (make sim-cells on commit 4503dde, development run, about 40
 CPU-minutes, schematic with the extracted array). That run predates the registered clamp, filt
-and the soft start, and was not repeated. It is too long for CI, where the whole-circuit benches
+and the soft start, and was not repeated. vddl's current with the present sequencer is
+discussed under Characteristics. The run is too long for CI, where the whole-circuit benches
 run the synthesised netlist through d_cosim in Icarus.
 
 ## Verilog-A model
