@@ -269,5 +269,5 @@ named in the last column were added or changed for these findings.
      - The documents named no bench laser, claimed ready's 1% at every crossing, 28 uA on vddl and
        a current steady under any Vdd2, and gave no supply order.
      - misleads users
-     - narrowed to what runs show
-     - pending items ready-settled-cross, soft-junction-laser
+     - narrowed to the runs
+     - wake, iq, main, wake_cells runs on 43e0c7b; pending items

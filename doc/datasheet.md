@@ -33,14 +33,17 @@ after ready moved by up to 0.3 points (table below), and the mismatch figures dr
 loads, and the mirror array (dac_array) is simulated from the capacitance extraction of its layout.
 The model's figures come from the Verilog-A model, fitted in the same run.
 
-Every figure on this page is taken with the bench laser (benches/lib/laser.spice), an exponential
-junction of ideality 0.2 that carries 6 mA at its knee at 27 C and falls 2 mV/K, with 20 ohm in
-series and 1 pF across the junction. The replica is a knee plus a linear 20 ohm term, so it
-matches only a junction that sharp. A laser with a softer junction, such as a plain diode of
-ideality 1, draws a stray current through Rt, with which the quiescent current at tt and code 24
-exceeds 2 mA, the wake-up's last step at code 4 overshoots by several percent, and with slow
-transistors at 85 C the wake-up takes longer than 2 us (development runs, which no bench of the
-project repeats; the case stands on the pending list).
+Unless a plain diode is named, every figure on this page is taken with the bench laser
+(benches/lib/laser.spice), an exponential junction of ideality 0.2 that carries 6 mA at its knee
+at 27 C and falls 2 mV/K, with 20 ohm in series and 1 pF across the junction. The replica is a
+knee plus a linear 20 ohm term, so it matches only a junction that sharp, and a laser with a
+softer junction draws a stray current through Rt. With a plain diode of ideality 1 in its place
+(same knee, series resistance and tempco), the wake-up at code 4 peaks 5.4 to 6.1% over the final
+current at tt and ff_hot, above the 5% of the project's row. With slow transistors, worst-case
+passives and 85 C it takes 2.26 to 2.36 us at code 4 and the 1.0 V knee. The quiescent current at
+tt and code 24 rises from 1.70 to 1.90 mA. These figures come from development runs of the wake
+and iq benches on a copy of commit 43e0c7b with the bench laser's ideality set to 1 (schematic
+with the extracted array), and the case stands on the pending list.
 
 ## Ports
 
@@ -56,7 +59,7 @@ project repeats; the case stands on the pending list).
 | pd | 1.2 V input | | power-down, active high, asynchronous |
 | code[4:0] | 1.2 V input | 4 to 24 | DAC code |
 | vlr[5:0] | 1.2 V input | 0 to 63 | replica knee code |
-| ready | 1.2 V output | | rises a fixed 1.81 us after release. At the sign-off corners the laser current and Vz are then within 1% of final, while with slow transistors at 85 C they can still be just over 1% away |
+| ready | 1.2 V output | | rises a fixed 1.81 us after release. At the sign-off corners the laser current and Vz are then within 1% of final, while with slow transistors at 85 C the current can still be up to 1.35% away |
 
 Vdd2 may lie above or below Vdd1. Every n-well on a vdd2-referenced node ties to vdd2, and the
 replica's switches are driven from level shifters on vdd2. While vddl is absent, lgood holds every
@@ -99,16 +102,15 @@ that, and raise ready 40 cycles later, 1.81 us after release at 50 MHz. The mirr
 half the code (code 24 starts at 6 mA), and the full code follows 20 cycles after the regulator's
 enable. The regulator's sink comes on and trims Vz onto the replica while the laser carries only
 half its current, so with the bench laser the last step approaches the final current from below.
-Its peak over the final current at the three sign-off corners is in the Characteristics table
-(0.98% at worst, ff_hot, code 4, 1.0 V knee). With slow transistors at 85 C the peak is larger and
-ready's 1% is not met (see Crossings of the corners). Before the regulator is enabled, Vz floats
-on its decoupling at the cathode voltage. pd and rst_n clear every output at once, without waiting
-for a clock edge.
+Its peak over the final current at the three sign-off corners is in the Characteristics table.
+With slow transistors, worst-case passives and 85 C it reaches 2.9% at code 4, and ready's 1% is
+not met (see Crossings of the corners). Before the regulator is enabled, Vz floats on its
+decoupling at the cathode voltage. pd and rst_n clear every output at once, without waiting for a
+clock edge.
 
 Release pd only once vdd1 and vdd2 are within their ranges. ready counts clock edges from the
-release and does not watch the current. If pd is released before the supplies are up, every
-enable is already high while they ramp, the mirror-gate filters are engaged from the start, and
-the laser current settles long after ready has risen.
+release and does not watch the current, so after an earlier release it can rise while the current
+is still settling. No run covers that order.
 
 code[4:0] is registered as it comes, then clamped to 4..24 and registered again into the DAC
 bits, so a code below 4 sets code 4 and a code above 24 sets code 24, and a sample torn between
@@ -153,18 +155,19 @@ not see the dip should change the code in power-down.
 | Verilog-A model against the transistors over Vdd2 (% of 12 mA) | 0.034 | 0.031 | 0.041 | 0.5 |
 
 The quiescent figure is the larger of the two knees and leaves out the vddl current, because the
-sequencer runs in d_cosim in that bench. vddl's current with the present sequencer is not
-measured. It is set mostly by the clock (the clock tree and the flip-flops' clock stages), flows
-in power-down too while the clock runs, and is well above the 28 uA that the earlier, smaller
-sequencer drew (make sim-cells, see Sequencer). The two overshoot rows stand for the phase margin
+sequencer runs in d_cosim in that bench. With the routed sequencer as the kit's transistor-level
+cells, vddl draws 52 uA at tt and code 24 once ready (see Sequencer). The two overshoot rows stand for the phase margin
 of loops that have no node for a loop probe; a second-order loop with 45 degrees of margin
 overshoots by about 23%. The code step's excursion is the open row (see Programming).
 
 Both rows on the change over Vdd2 compare settled currents. The core's figure is a DC sweep, and
-the whole circuit's takes the current 5 to 9 us after a 100 ns step of Vdd2. A step or ripple on
-Vdd2 reaches the laser current at once, because Rt and Cz hold the cathode side while the anode
-moves, and the current takes microseconds to settle (the mirror gate relaxing through its filter,
-design review R20). No figure is given for that excursion.
+the whole circuit's takes the current 5 to 9 us after a 100 ns step of Vdd2 from 2.2 to 2.7 V. The
+step itself moves the laser current by up to 45% at code 4 and 14% at code 24, because Rt and Cz
+hold the cathode side while the anode moves. The current is back within 1% of its settled value
+0.42 and 1.77 us after the step, and a tail of tenths of a percent relaxes over microseconds (the
+mirror gate relaxing through its filter, design review R20). These come from a development run of
+the main bench at tt on commit 43e0c7b with its waveform written (schematic with the extracted
+array). No limit covers a step or ripple on Vdd2, and no figure is given for ripple.
 
 Under mismatch (30 samples each, same run) the laser current change over Vdd2 stays between 0.21
 and 0.26% at tt, and M0's current at the sink's balance at ss_cold stays between 0.40 and
@@ -322,9 +325,11 @@ still had a dummy switch on its bias-filter bypass, which the RC release has sin
 the design-failure notes), and the wake-up crossings were not run again. Settling after a code
 change held at every crossing in that run. The present circuit does not hold ready's 1% there.
 With slow transistors, worst-case passives and 85 C, code 4 and the 1.3 V knee, the laser current
-can still be just over 1% from final when ready rises, though the wake-up stays within 2 us
-(development runs; no row names these conditions, and the case stands on the pending list). The
-code step's excursion misses everywhere, as at the locked corners (see Programming).
+is still 1.09 to 1.35% from final when ready rises, at each of the four supply pairs, while the
+wake-up takes 1.86 to 1.93 us and the peak reaches 2.9% (development runs of the wake bench at
+those conditions on commit 43e0c7b, schematic with the extracted array). No row names these
+conditions, and the case stands on the pending list. The code step's excursion misses everywhere,
+as at the locked corners (see Programming).
 
 | Corner | Temp (C) | Vdd1 (V) | Vdd2 (V) | codestep.settle_us | codestep.excursion_pct |
 |---|---|---|---|---|---|
@@ -485,11 +490,11 @@ path had 14.0 ns of slack, in a development run of the same script before the re
 filt and the soft start were added; neither was read again since.
 
 The whole circuit with the routed sequencer as the kit's transistor-level cells (ip/clibias.spice)
-wakes at tt and code 24 in 1.269 us, against 1.270 us with the sequencer in d_cosim, and drew
-28 uA from vddl once ready (make sim-cells on commit 4503dde, development run, about 40
-CPU-minutes, schematic with the extracted array). That run predates the registered clamp, filt
-and the soft start, and was not repeated. vddl's current with the present sequencer is
-discussed under Characteristics. The run is too long for CI, where the whole-circuit benches
+wakes at tt and code 24 in 1.627 us, the same as with the sequencer in d_cosim in the CI run of
+43e0c7b, and draws 52 uA from vddl once ready with the 50 MHz clock running (make sim-cells on
+commit 43e0c7b, development run, 48 minutes beside other runs, schematic with the extracted
+array). The earlier, smaller sequencer drew 28 uA (make sim-cells on 4503dde). vddl's current in
+power-down with the clock running is not measured. The run is too long for CI, where the whole-circuit benches
 run the synthesised netlist through d_cosim in Icarus.
 
 ## Verilog-A model
@@ -607,8 +612,8 @@ The plots are made by `make plots` (tools/plot_curves.py) from development runs 
 ## Simulation notes
 
 The whole-circuit benches (main, wake, pd, iq) run the synthesised sequencer netlist through
-d_cosim in Icarus, because the routed netlist as the kit's transistor-level cells takes about 40
-CPU-minutes for one wake-up. Each output reaches the level shifters through 2 kohm. The benches
+d_cosim in Icarus, because the routed netlist as the kit's transistor-level cells takes about
+48 minutes for one wake-up (the run named under Sequencer). Each output reaches the level shifters through 2 kohm. The benches
 hold the circuit in power-down with the sequencer reset for 0.2 us before pd is released. In
 power-down about a hundred inner nodes of the copies' stacks float, so those benches add a 1 Tohm
 shunt on every node to let the operating point converge, which adds a few nA in all. The benches

@@ -199,14 +199,16 @@ is named.
   the switch opens over about 0.1 us and its charge leaves through the diode side. Rejection is
   -33.0 dB at ff_hot again, and the worst error from ready on is 0.63% (wake bench, three corners,
   code 4, both knees). The RC release was not run at the crossings. With slow transistors,
-  worst-case passives and 85 C, code 4 and the 1.3 V knee, the current is still just over 1% from
-  final when ready rises. Not mended, and on the pending list.
+  worst-case passives and 85 C, code 4 and the 1.3 V knee, the current is still 1.09 to 1.35% from
+  final when ready rises (wake bench at the four supply pairs on 43e0c7b). Not mended, and on the
+  pending list.
 - **A softer laser junction drives a stray current.** The replica is a knee plus a linear 20 ohm
   term and matches only a junction as sharp as the bench laser's (ideality 0.2). With a plain
-  diode of ideality 1 at the same knee, series resistance and tempco, Rt carries a stray current
-  that takes the quiescent current at tt and code 24 above 2 mA and, with slow transistors at
-  85 C, the wake-up at code 4 past 2 us. Not mended, and on the pending list. The datasheet names
-  the bench laser behind every figure.
+  diode of ideality 1 at the same knee, series resistance and tempco, the wake-up at code 4 peaks
+  5.4 to 6.1% at tt and ff_hot, and with slow transistors, worst-case passives and 85 C it takes
+  2.26 to 2.36 us at the 1.0 V knee (wake bench on a copy of 43e0c7b with the laser's ideality
+  set to 1). Not mended, and on the pending list. The datasheet names the bench laser behind every
+  figure.
 - **The reference's npn at Vce 1.81 V.** Q1's collector sat at Vbe plus M6's Vgs, 1.81 V at
   ss_cold, and a slow Vdd1 ramp took it to 2.13 V, because c follows vdd1 while M6 is in triode.
   A diode of twice M6's size now hangs Q1's collector from c, so Vce is about 0.1 V above Vbe:
